@@ -22,7 +22,7 @@ XBDIS   high_s 0 0 vbench vbench dis    sky130_fd_sc_hd__buf_1
 XBSAE   low_s  0 0 vbench vbench sae    sky130_fd_sc_hd__buf_1
 XBLOW   low_s  0 0 vbench vbench low    sky130_fd_sc_hd__buf_1
 
-XCORE vdd 0 sleep iso pre_b dis sae
+XCORE vdd 0 sleep iso pre_b dis sae low
 + low low low low low low low low
 + low low low low low low low low
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

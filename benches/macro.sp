@@ -32,9 +32,9 @@ XCLKBUF clk_src 0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
 
 ATOLOGIC [clk qs15 qs14 qs13 qs12 qs11 qs10 qs9 qs8 qs7 qs6 qs5 qs4 qs3 qs2 qs1 qs0] [clkd qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0] to_logic
 ASEQ [clkd qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0]
-+ [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d] sequencer
-AFROMLOGIC [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d]
-+ [sleep_n_s iso_n_s line7_s line6_s line5_s line4_s line3_s line2_s line1_s line0_s sel7_s sel6_s sel5_s sel4_s sel3_s sel2_s sel1_s sel0_s pre_s dis_n_s sae_s] from_logic
++ [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d rail_d] sequencer
+AFROMLOGIC [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d rail_d]
++ [sleep_n_s iso_n_s line7_s line6_s line5_s line4_s line3_s line2_s line1_s line0_s sel7_s sel6_s sel5_s sel4_s sel3_s sel2_s sel1_s sel0_s pre_s dis_n_s sae_s rail_s] from_logic
 
 * ------------------------------------------------------------------------------
 * Control buffers on the bench supply
@@ -61,12 +61,13 @@ XBSEL0    sel0_s 0 0 vbench vbench sel0   sky130_fd_sc_hd__buf_1
 XBPRE_B   pre_s 0 0 vbench vbench pre_b  sky130_fd_sc_hd__inv_8
 XBDIS     dis_n_s 0 0 vbench vbench dis    sky130_fd_sc_hd__inv_8
 XBSAE     sae_s 0 0 vbench vbench sae    sky130_fd_sc_hd__buf_8
+XBRAIL    rail_s 0 0 vbench vbench rail  sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
 
-XCORE vdd 0 sleep iso pre_b dis sae
+XCORE vdd 0 sleep iso pre_b dis sae rail
 + line0 line1 line2 line3 line4 line5 line6 line7
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15

@@ -47,22 +47,22 @@ VPRE    pre_b 0 {vsupply}
 * Row A
 * ------------------------------------------------------------------------------
 
-XACELL0  bla0  blba0  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL1  bla1  blba1  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL2  bla2  blba2  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL3  bla3  blba3  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL4  bla4  blba4  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL5  bla5  blba5  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL6  bla6  blba6  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL7  bla7  blba7  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL8  bla8  blba8  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL9  bla9  blba9  wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL10 bla10 blba10 wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL11 bla11 blba11 wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL12 bla12 blba12 wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL13 bla13 blba13 wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL14 bla14 blba14 wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL15 bla15 blba15 wla cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL0  bla0  blba0  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL1  bla1  blba1  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL2  bla2  blba2  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL3  bla3  blba3  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL4  bla4  blba4  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL5  bla5  blba5  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL6  bla6  blba6  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL7  bla7  blba7  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL8  bla8  blba8  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL9  bla9  blba9  wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL10 bla10 blba10 wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL11 bla11 blba11 wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL12 bla12 blba12 wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL13 bla13 blba13 wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL14 bla14 blba14 wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XACELL15 bla15 blba15 wla vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
 XALOAD0  bla0  blba0  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XALOAD1  bla1  blba1  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XALOAD2  bla2  blba2  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
@@ -79,22 +79,22 @@ XALOAD12 bla12 blba12 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_
 XALOAD13 bla13 blba13 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XALOAD14 bla14 blba14 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XALOAD15 bla15 blba15 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XAPRE0   bla0  blba0  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE1   bla1  blba1  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE2   bla2  blba2  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE3   bla3  blba3  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE4   bla4  blba4  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE5   bla5  blba5  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE6   bla6  blba6  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE7   bla7  blba7  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE8   bla8  blba8  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE9   bla9  blba9  pre_b dis vvdd 0  mobilekey_precharge
-XAPRE10  bla10 blba10 pre_b dis vvdd 0  mobilekey_precharge
-XAPRE11  bla11 blba11 pre_b dis vvdd 0  mobilekey_precharge
-XAPRE12  bla12 blba12 pre_b dis vvdd 0  mobilekey_precharge
-XAPRE13  bla13 blba13 pre_b dis vvdd 0  mobilekey_precharge
-XAPRE14  bla14 blba14 pre_b dis vvdd 0  mobilekey_precharge
-XAPRE15  bla15 blba15 pre_b dis vvdd 0  mobilekey_precharge
+XAPRE0   bla0  blba0  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE1   bla1  blba1  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE2   bla2  blba2  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE3   bla3  blba3  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE4   bla4  blba4  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE5   bla5  blba5  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE6   bla6  blba6  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE7   bla7  blba7  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE8   bla8  blba8  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE9   bla9  blba9  pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE10  bla10 blba10 pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE11  bla11 blba11 pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE12  bla12 blba12 pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE13  bla13 blba13 pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE14  bla14 blba14 pre_b dis 0 vvdd 0  mobilekey_precharge
+XAPRE15  bla15 blba15 pre_b dis 0 vvdd 0  mobilekey_precharge
 * Sense-amplifier inputs and bitline wire, estimated
 CABL0   bla0   0  12f
 CABLB0  blba0  0  12f
@@ -133,22 +133,22 @@ CABLB15 blba15 0  12f
 * Row B
 * ------------------------------------------------------------------------------
 
-XBCELL0  blb0  blbb0  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL1  blb1  blbb1  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL2  blb2  blbb2  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL3  blb3  blbb3  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL4  blb4  blbb4  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL5  blb5  blbb5  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL6  blb6  blbb6  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL7  blb7  blbb7  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL8  blb8  blbb8  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL9  blb9  blbb9  wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL10 blb10 blbb10 wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL11 blb11 blbb11 wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL12 blb12 blbb12 wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL13 blb13 blbb13 wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL14 blb14 blbb14 wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL15 blb15 blbb15 wlb cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL0  blb0  blbb0  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL1  blb1  blbb1  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL2  blb2  blbb2  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL3  blb3  blbb3  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL4  blb4  blbb4  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL5  blb5  blbb5  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL6  blb6  blbb6  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL7  blb7  blbb7  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL8  blb8  blbb8  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL9  blb9  blbb9  wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL10 blb10 blbb10 wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL11 blb11 blbb11 wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL12 blb12 blbb12 wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL13 blb13 blbb13 wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL14 blb14 blbb14 wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XBCELL15 blb15 blbb15 wlb vvdd cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
 XBLOAD0  blb0  blbb0  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XBLOAD1  blb1  blbb1  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XBLOAD2  blb2  blbb2  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
@@ -165,22 +165,22 @@ XBLOAD12 blb12 blbb12 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_
 XBLOAD13 blb13 blbb13 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XBLOAD14 blb14 blbb14 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
 XBLOAD15 blb15 blbb15 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBPRE0   blb0  blbb0  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE1   blb1  blbb1  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE2   blb2  blbb2  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE3   blb3  blbb3  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE4   blb4  blbb4  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE5   blb5  blbb5  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE6   blb6  blbb6  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE7   blb7  blbb7  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE8   blb8  blbb8  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE9   blb9  blbb9  pre_b dis vvdd 0  mobilekey_precharge
-XBPRE10  blb10 blbb10 pre_b dis vvdd 0  mobilekey_precharge
-XBPRE11  blb11 blbb11 pre_b dis vvdd 0  mobilekey_precharge
-XBPRE12  blb12 blbb12 pre_b dis vvdd 0  mobilekey_precharge
-XBPRE13  blb13 blbb13 pre_b dis vvdd 0  mobilekey_precharge
-XBPRE14  blb14 blbb14 pre_b dis vvdd 0  mobilekey_precharge
-XBPRE15  blb15 blbb15 pre_b dis vvdd 0  mobilekey_precharge
+XBPRE0   blb0  blbb0  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE1   blb1  blbb1  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE2   blb2  blbb2  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE3   blb3  blbb3  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE4   blb4  blbb4  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE5   blb5  blbb5  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE6   blb6  blbb6  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE7   blb7  blbb7  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE8   blb8  blbb8  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE9   blb9  blbb9  pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE10  blb10 blbb10 pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE11  blb11 blbb11 pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE12  blb12 blbb12 pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE13  blb13 blbb13 pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE14  blb14 blbb14 pre_b dis 0 vvdd 0  mobilekey_precharge
+XBPRE15  blb15 blbb15 pre_b dis 0 vvdd 0  mobilekey_precharge
 * Sense-amplifier inputs and bitline wire, estimated
 CBBL0   blb0   0  12f
 CBBLB0  blbb0  0  12f

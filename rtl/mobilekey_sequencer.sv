@@ -25,7 +25,8 @@ module mobilekey_sequencer (
     output logic [7:0]  SEL,
     output logic        PRE_B,
     output logic        DIS,
-    output logic        SAE
+    output logic        SAE,
+    output logic        RAIL
 );
 
     // ---------------------------------------------------------------------------
@@ -263,6 +264,7 @@ module mobilekey_sequencer (
     assign ISO   = iso_reg;
     assign PRE_B = pre_b_reg;
     assign DIS   = dis_reg;
+    assign RAIL  = 1'b0;
     assign BUSY  = !taking;
 
     // Release from power-down starts the header ramp at once, while entry

@@ -4,31 +4,32 @@
 
 .subckt mobilekey_array BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7
++ VPU0 VPU1 VPU2 VPU3 VPU4 VPU5 VPU6 VPU7
 + CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD VSS
 
 * ------------------------------------------------------------------------------
 * Rows 0 and 1, full cells
 * ------------------------------------------------------------------------------
 
-XTILE0  BL0  BLB0  BL1  BLB1  WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE1  BL2  BLB2  BL3  BLB3  WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE2  BL4  BLB4  BL5  BLB5  WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE3  BL6  BLB6  BL7  BLB7  WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE4  BL8  BLB8  BL9  BLB9  WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE5  BL10 BLB10 BL11 BLB11 WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE6  BL12 BLB12 BL13 BLB13 WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
-XTILE7  BL14 BLB14 BL15 BLB15 WL0 WL1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE0  BL0  BLB0  BL1  BLB1  WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE1  BL2  BLB2  BL3  BLB3  WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE2  BL4  BLB4  BL5  BLB5  WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE3  BL6  BLB6  BL7  BLB7  WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE4  BL8  BLB8  BL9  BLB9  WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE5  BL10 BLB10 BL11 BLB11 WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE6  BL12 BLB12 BL13 BLB13 WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
+XTILE7  BL14 BLB14 BL15 BLB15 WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_tile
 
 * ------------------------------------------------------------------------------
 * Column 15, rows 2 to 7, full cells
 * ------------------------------------------------------------------------------
 
-XCELL2  BL15 BLB15 WL2  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL3  BL15 BLB15 WL3  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL4  BL15 BLB15 WL4  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL5  BL15 BLB15 WL5  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL6  BL15 BLB15 WL6  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL7  BL15 BLB15 WL7  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL2  BL15 BLB15 WL2  VPU2 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL3  BL15 BLB15 WL3  VPU3 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL4  BL15 BLB15 WL4  VPU4 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL5  BL15 BLB15 WL5  VPU5 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL6  BL15 BLB15 WL6  VPU6 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL7  BL15 BLB15 WL7  VPU7 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
 
 * ------------------------------------------------------------------------------
 * Columns 0 to 14, rows 2 to 7, lumped
@@ -56,12 +57,12 @@ XLOAD14  BL14 BLB14  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobileke
 
 * Thirty access gates of rows 2 to 7 that the lumped columns leave out,
 * drawn as one device so that the wordline driver sees their real gate load.
-XWLGATE2  VSS WL2 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.45  ad=3.654 as=3.654 pd=25.78 ps=25.78
-XWLGATE3  VSS WL3 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.45  ad=3.654 as=3.654 pd=25.78 ps=25.78
-XWLGATE4  VSS WL4 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.45  ad=3.654 as=3.654 pd=25.78 ps=25.78
-XWLGATE5  VSS WL5 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.45  ad=3.654 as=3.654 pd=25.78 ps=25.78
-XWLGATE6  VSS WL6 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.45  ad=3.654 as=3.654 pd=25.78 ps=25.78
-XWLGATE7  VSS WL7 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.45  ad=3.654 as=3.654 pd=25.78 ps=25.78
+XWLGATE2  VSS WL2 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
+XWLGATE3  VSS WL3 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
+XWLGATE4  VSS WL4 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
+XWLGATE5  VSS WL5 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
+XWLGATE6  VSS WL6 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
+XWLGATE7  VSS WL7 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -107,6 +108,14 @@ CWWL4    WL4    VSS  20f
 CWWL5    WL5    VSS  20f
 CWWL6    WL6    VSS  20f
 CWWL7    WL7    VSS  20f
+CWVPU0   VPU0   VSS  20f
+CWVPU1   VPU1   VSS  20f
+CWVPU2   VPU2   VSS  20f
+CWVPU3   VPU3   VSS  20f
+CWVPU4   VPU4   VSS  20f
+CWVPU5   VPU5   VSS  20f
+CWVPU6   VPU6   VSS  20f
+CWVPU7   VPU7   VSS  20f
 CWCPA0  CPA0   VSS  30f
 CWCPA1  CPA1   VSS  30f
 CWCPB0  CPB0   VSS  30f

@@ -2,7 +2,7 @@
 * mobilekey_bitcell.spice -- challenge-reconfigurable PUF cell
 * ==============================================================================
 
-.subckt mobilekey_bitcell BL BLB WL CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD VSS
+.subckt mobilekey_bitcell BL BLB WL VPU CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD VSS
 
 * ------------------------------------------------------------------------------
 * Access devices
@@ -20,9 +20,10 @@ XACCB   BLB  WL    QB     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.121
 * ------------------------------------------------------------------------------
 
 * pull-up branches, minimum so that mismatch decides
-XUPIA0  UPA0 QB    VVDD   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The inverter sources sit on the row rail VPU and their well on VVDD.
+XUPIA0  UPA0 QB    VPU    VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPCA0  Q    CPA0  UPA0   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUPIA1  UPA1 QB    VVDD   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPIA1  UPA1 QB    VPU    VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPCA1  Q    CPA1  UPA1   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down branches
@@ -36,9 +37,9 @@ XDNCA1  Q    CNA1  DNA1   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.121
 * ------------------------------------------------------------------------------
 
 * pull-up branches
-XUPIB0  UPB0 Q     VVDD   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPIB0  UPB0 Q     VPU    VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPCB0  QB   CPB0  UPB0   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XUPIB1  UPB1 Q     VVDD   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XUPIB1  UPB1 Q     VPU    VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XUPCB1  QB   CPB1  UPB1   VVDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down branches

@@ -7,10 +7,10 @@
 * bitline access devices, wordlines low
 * Half of the six cells hold each state, so three off access devices go to
 * VVDD and three to VSS on each bitline. Junctions are those of three drains.
-XBLHIGH   BL   VSS  VVDD VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.45  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
-XBLLOW    BL   VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.45  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
-XBLBHIGH  BLB  VSS  VVDD VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.45  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
-XBLBLOW   BLB  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.45  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
+XBLHIGH   BL   VSS  VVDD VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
+XBLLOW    BL   VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
+XBLBHIGH  BLB  VSS  VVDD VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
+XBLBLOW   BLB  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=4.260 ps=4.260
 
 * challenge gates, one device of six cells' width per line
 XGATEPA0  VVDD CPA0 VVDD VVDD sky130_fd_pr__pfet_01v8  w=2.52 l=0.15  ad=0.7308 as=0.7308 pd=8.520 ps=8.520

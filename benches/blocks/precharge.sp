@@ -25,7 +25,7 @@ xsaebuf 0     0 0 vbuf vbuf sae   sky130_fd_sc_hd__buf_4
 * sense amplifier in reset. The clamp current stands for the pull-up
 * branches of the selected cell during the second half of reset.
 
-xpre0  bl0 blb0 pre_b dis vvdd 0 mobilekey_precharge
+xpre0  bl0 blb0 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa0   bl0 blb0 sae vbuf q0 vsa vbuf 0 mobilekey_sense_amp
 cbl0   bl0  0 20f
 cblb0  blb0 0 20f
@@ -33,7 +33,7 @@ cq0    q0   0 10f
 ibl0   0 bl0  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb0  0 blb0 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre1  bl1 blb1 pre_b dis vvdd 0 mobilekey_precharge
+xpre1  bl1 blb1 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa1   bl1 blb1 sae vbuf q1 vsa vbuf 0 mobilekey_sense_amp
 cbl1   bl1  0 20f
 cblb1  blb1 0 20f
@@ -41,7 +41,7 @@ cq1    q1   0 10f
 ibl1   0 bl1  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb1  0 blb1 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre2  bl2 blb2 pre_b dis vvdd 0 mobilekey_precharge
+xpre2  bl2 blb2 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa2   bl2 blb2 sae vbuf q2 vsa vbuf 0 mobilekey_sense_amp
 cbl2   bl2  0 20f
 cblb2  blb2 0 20f
@@ -49,7 +49,7 @@ cq2    q2   0 10f
 ibl2   0 bl2  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb2  0 blb2 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre3  bl3 blb3 pre_b dis vvdd 0 mobilekey_precharge
+xpre3  bl3 blb3 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa3   bl3 blb3 sae vbuf q3 vsa vbuf 0 mobilekey_sense_amp
 cbl3   bl3  0 20f
 cblb3  blb3 0 20f
@@ -57,7 +57,7 @@ cq3    q3   0 10f
 ibl3   0 bl3  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb3  0 blb3 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre4  bl4 blb4 pre_b dis vvdd 0 mobilekey_precharge
+xpre4  bl4 blb4 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa4   bl4 blb4 sae vbuf q4 vsa vbuf 0 mobilekey_sense_amp
 cbl4   bl4  0 20f
 cblb4  blb4 0 20f
@@ -65,7 +65,7 @@ cq4    q4   0 10f
 ibl4   0 bl4  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb4  0 blb4 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre5  bl5 blb5 pre_b dis vvdd 0 mobilekey_precharge
+xpre5  bl5 blb5 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa5   bl5 blb5 sae vbuf q5 vsa vbuf 0 mobilekey_sense_amp
 cbl5   bl5  0 20f
 cblb5  blb5 0 20f
@@ -73,7 +73,7 @@ cq5    q5   0 10f
 ibl5   0 bl5  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb5  0 blb5 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre6  bl6 blb6 pre_b dis vvdd 0 mobilekey_precharge
+xpre6  bl6 blb6 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa6   bl6 blb6 sae vbuf q6 vsa vbuf 0 mobilekey_sense_amp
 cbl6   bl6  0 20f
 cblb6  blb6 0 20f
@@ -81,7 +81,7 @@ cq6    q6   0 10f
 ibl6   0 bl6  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb6  0 blb6 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre7  bl7 blb7 pre_b dis vvdd 0 mobilekey_precharge
+xpre7  bl7 blb7 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa7   bl7 blb7 sae vbuf q7 vsa vbuf 0 mobilekey_sense_amp
 cbl7   bl7  0 20f
 cblb7  blb7 0 20f
@@ -89,7 +89,7 @@ cq7    q7   0 10f
 ibl7   0 bl7  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb7  0 blb7 pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 
-xpre8  bl8 blb8 pre_b dis vvdd 0 mobilekey_precharge
+xpre8  bl8 blb8 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa8   bl8 blb8 sae vbuf q8 vsa vbuf 0 mobilekey_sense_amp
 cbl8   bl8  0 20f
 cblb8  blb8 0 20f
@@ -97,7 +97,7 @@ cq8    q8   0 10f
 ibl8   0 bl8  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb8  0 blb8 pwl(0 0 34n 0 35n 24u 44n 24u 44.5n 0)
 
-xpre9  bl9 blb9 pre_b dis vvdd 0 mobilekey_precharge
+xpre9  bl9 blb9 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa9   bl9 blb9 sae vbuf q9 vsa vbuf 0 mobilekey_sense_amp
 cbl9   bl9  0 20f
 cblb9  blb9 0 20f
@@ -105,7 +105,7 @@ cq9    q9   0 10f
 ibl9   0 bl9  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb9  0 blb9 pwl(0 0 34n 0 35n 24u 44n 24u 44.5n 0)
 
-xpre10  bl10 blb10 pre_b dis vvdd 0 mobilekey_precharge
+xpre10  bl10 blb10 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa10   bl10 blb10 sae vbuf q10 vsa vbuf 0 mobilekey_sense_amp
 cbl10   bl10  0 20f
 cblb10  blb10 0 20f
@@ -113,7 +113,7 @@ cq10    q10   0 10f
 ibl10   0 bl10  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb10  0 blb10 pwl(0 0 34n 0 35n 24u 44n 24u 44.5n 0)
 
-xpre11  bl11 blb11 pre_b dis vvdd 0 mobilekey_precharge
+xpre11  bl11 blb11 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa11   bl11 blb11 sae vbuf q11 vsa vbuf 0 mobilekey_sense_amp
 cbl11   bl11  0 20f
 cblb11  blb11 0 20f
@@ -121,7 +121,7 @@ cq11    q11   0 10f
 ibl11   0 bl11  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb11  0 blb11 pwl(0 0 34n 0 35n 24u 44n 24u 44.5n 0)
 
-xpre12  bl12 blb12 pre_b dis vvdd 0 mobilekey_precharge
+xpre12  bl12 blb12 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa12   bl12 blb12 sae vbuf q12 vsa vbuf 0 mobilekey_sense_amp
 cbl12   bl12  0 20f
 cblb12  blb12 0 20f
@@ -129,7 +129,7 @@ cq12    q12   0 10f
 ibl12   0 bl12  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb12  0 blb12 pwl(0 0 34n 0 35n 0u 44n 0u 44.5n 0)
 
-xpre13  bl13 blb13 pre_b dis vvdd 0 mobilekey_precharge
+xpre13  bl13 blb13 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa13   bl13 blb13 sae vbuf q13 vsa vbuf 0 mobilekey_sense_amp
 cbl13   bl13  0 20f
 cblb13  blb13 0 20f
@@ -137,7 +137,7 @@ cq13    q13   0 10f
 ibl13   0 bl13  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb13  0 blb13 pwl(0 0 34n 0 35n 0u 44n 0u 44.5n 0)
 
-xpre14  bl14 blb14 pre_b dis vvdd 0 mobilekey_precharge
+xpre14  bl14 blb14 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa14   bl14 blb14 sae vbuf q14 vsa vbuf 0 mobilekey_sense_amp
 cbl14   bl14  0 20f
 cblb14  blb14 0 20f
@@ -145,7 +145,7 @@ cq14    q14   0 10f
 ibl14   0 bl14  pwl(0 0 34n 0 35n 30u 44n 30u 44.5n 0)
 iblb14  0 blb14 pwl(0 0 34n 0 35n 0u 44n 0u 44.5n 0)
 
-xpre15  bl15 blb15 pre_b dis vvdd 0 mobilekey_precharge
+xpre15  bl15 blb15 pre_b dis 0 vvdd 0 mobilekey_precharge
 xsa15   bl15 blb15 sae vbuf q15 vsa vbuf 0 mobilekey_sense_amp
 cbl15   bl15  0 20f
 cblb15  blb15 0 20f

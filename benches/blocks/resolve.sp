@@ -20,10 +20,10 @@ VBENCH   VDD_BENCH  0  {vdd}
 * Column
 * ------------------------------------------------------------------------------
 
-XTILE    BL BLB BL1 BLB1 WL0 0 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_tile
+XTILE    BL BLB BL1 BLB1 WL0 0 VVDD VVDD CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_tile
 XLOAD    BL BLB CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0               mobilekey_column_load
-XPRE     BL  BLB  PRE_B DIS VVDD 0                                           mobilekey_precharge
-XPRE1    BL1 BLB1 PRE_B DIS VVDD 0                                           mobilekey_precharge
+XPRE     BL  BLB  PRE_B DIS 0 VVDD 0                                           mobilekey_precharge
+XPRE1    BL1 BLB1 PRE_B DIS 0 VVDD 0                                           mobilekey_precharge
 XSENSE   BL  BLB  SAE 0 SENSE_Q VVDD VDD_BENCH 0                             mobilekey_sense_amp
 CSENSEQ  SENSE_Q  0  5f
 

@@ -13,7 +13,8 @@ module mobilekey_macro_host (
     output logic [7:0]  SEL,
     output logic        PRE,
     output logic        DIS_N,
-    output logic        SAE
+    output logic        SAE,
+    output logic        RAIL
 );
 
     // ---------------------------------------------------------------------------
@@ -29,7 +30,7 @@ module mobilekey_macro_host (
     logic [3:0]  repeats = 4'd0;
     logic [15:0] response, unstable;
     logic        valid, error, busy;
-    logic        sleep, iso, pre_b, dis, sae;
+    logic        sleep, iso, pre_b, dis, sae, rail;
     logic [7:0]  line, sel;
 
     mobilekey_sequencer sequencer (
@@ -37,7 +38,7 @@ module mobilekey_macro_host (
         .ROW(row), .CHALLENGE(challenge), .REPEATS(repeats), .Q(Q),
         .RESPONSE(response), .UNSTABLE(unstable), .VALID(valid), .ERROR(error),
         .BUSY(busy), .SLEEP(sleep), .ISO(iso), .LINE(line), .SEL(sel),
-        .PRE_B(pre_b), .DIS(dis), .SAE(sae)
+        .PRE_B(pre_b), .DIS(dis), .SAE(sae), .RAIL(rail)
     );
 
     // d_cosim passes no output value before the first change, so every output
@@ -53,6 +54,7 @@ module mobilekey_macro_host (
     assign PRE     = ready & !pre_b;
     assign DIS_N   = ready & !dis;
     assign SAE     = ready & sae;
+    assign RAIL    = ready & rail;
 
     // ---------------------------------------------------------------------------
     // Command sequence
