@@ -10,7 +10,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/mobilekey.toml
 COSIM   := build/cosim
 
-.PHONY: all rtl sim mc skew wake-offsets test unit signoff pending layout extract model logic clean
+.PHONY: all rtl sim mc skew wake-offsets test unit signoff pending layout layout-views layout-plot extract model logic clean
 
 all: rtl
 
@@ -78,9 +78,37 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-layout extract model logic:
+model logic:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# ------------------------------------------------------------------------------
+# Tile layout
+# ------------------------------------------------------------------------------
+
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT   := klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+TILE      := signoff/mobilekey_tile.toml
+TILE_GDS  := build/layout/mobilekey_tile.gds
+
+layout-views:
+	$(MAGIC) layout/mobilekey_tile.tcl < /dev/null
+	test -s build/layout/mobilekey_tile.mag && test -s $(TILE_GDS)
+
+# Magic's full rules and the kit's KLayout deck, through signoff
+layout: layout-views
+	signoff run $(TILE) --only drc -j 2
+
+# Capacitance and the netgen match, then the KLayout deck on the GDS itself
+extract: layout-views
+	signoff extract $(TILE) mobilekey_tile
+	$(KLAYOUT) -rd input=$(CURDIR)/$(TILE_GDS) -rd report=$(CURDIR)/build/layout/klayout_drc.lyrdb -rd topcell=mobilekey_tile \
+	    -rd thr=1 -rd threads=1 -rd feol=1 -rd beol=1 -rd offgrid=1 > build/layout/klayout_drc.log
+	@count=$$(grep -c "<item>" build/layout/klayout_drc.lyrdb); \
+	    echo "KLayout DRC of $(TILE_GDS): $$count violations"; test "$$count" -eq 0
+
+layout-plot: layout-views
+	$(PYTHON_EXE) layout/plot_tile.py $(TILE_GDS) build/layout/tile_layout.png
 
 clean:
 	rm -rf build
