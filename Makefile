@@ -66,12 +66,14 @@ wake-offsets:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: rtl unit signoff pending
+test: rtl layout-views unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# Every configuration, the tile first because the macro simulates its extraction
+signoff: rtl layout-views
+	signoff run $(TILE)
 	signoff run $(CONFIG)
 
 pending:

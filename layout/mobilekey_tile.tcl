@@ -63,8 +63,14 @@ set left_nets   {VSS VVDD CPA0 CPA1 CNA0 CNA1 VPU}
 set right_nets  {VSS VVDD CPB0 CPB1 CNB0 CNB1}
 set margin_l    [expr {$strap_in + $strap_step * ([llength $left_nets] - 1) + 0.2}]
 set margin_r    [expr {$strap_in + $strap_step * ([llength $right_nets] - 1) + 0.2}]
-set tile_w      [expr {$margin_l + 2 * $cell_w + $margin_r}]
-set tile_h      [expr {2 * $cell_h}]
+
+# The columns stand a seam apart for a ground shield between BLB0 and BLB1,
+# and the same shield stands that far outside BL0 and BL1. The top and bottom
+# strips hold a dummy pull-up row where the next cell's row would be.
+set seam        0.8
+set strip       [expr {$cell_h - $row_p + $pad_p + 0.3}]
+set tile_w      [expr {$margin_l + 2 * $cell_w + $seam + $margin_r}]
+set tile_h      [expr {2 * $cell_h + 2 * $strip}]
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -280,15 +286,17 @@ proc place_cell {name x y flip_x flip_y} {
     if {$flip_y} { upsidedown }
     select clear
 }
-place_cell XCELL00 $margin_l 0 0 0
-place_cell XCELL01 [expr {$margin_l + $cell_w}] 0 1 0
-place_cell XCELL10 $margin_l $cell_h 0 1
-place_cell XCELL11 [expr {$margin_l + $cell_w}] $cell_h 1 1
+set column_1 [expr {$margin_l + $cell_w + $seam}]
+set right_edge [expr {$column_1 + $cell_w}]
+place_cell XCELL00 $margin_l  $strip 0 0
+place_cell XCELL01 $column_1  $strip 1 0
+place_cell XCELL10 $margin_l  [expr {$strip + $cell_h}] 0 1
+place_cell XCELL11 $column_1  [expr {$strip + $cell_h}] 1 1
 
 # m2 lines of each row, in tile coordinates
 proc row_lines {y} {
-    global cell_h
-    return [list $y [expr {2 * $cell_h - $y}]]
+    global cell_h strip
+    return [list [expr {$strip + $y}] [expr {$strip + 2 * $cell_h - $y}]]
 }
 proc turned {y} {
     global cell_h
@@ -296,8 +304,8 @@ proc turned {y} {
 }
 array set lines [list \
     VVDD [concat [row_lines $line_vvdd] [row_lines [turned $line_vvdd]]] \
-    VPU0 [list $line_vpu [turned $line_vpu]] \
-    VPU1 [list [expr {2 * $cell_h - $line_vpu}] [expr {$cell_h + $line_vpu}]] \
+    VPU0 [list [expr {$strip + $line_vpu}] [expr {$strip + [turned $line_vpu]}]] \
+    VPU1 [list [expr {$tile_h - $strip - $line_vpu}] [expr {$strip + $cell_h + $line_vpu}]] \
     CPA0 [row_lines $line_cpa0] \
     CPA1 [row_lines $line_cpa1] \
     CPB0 [row_lines [turned $line_cpa0]] \
@@ -306,24 +314,28 @@ array set lines [list \
     CNA1 [row_lines $line_cna1] \
     CNB0 [row_lines [turned $line_cna0]] \
     CNB1 [row_lines [turned $line_cna1]] \
-    WL0  [list $line_wl] \
-    WL1  [list [expr {2 * $cell_h - $line_wl}]] \
+    WL0  [list [expr {$strip + $line_wl}]] \
+    WL1  [list [expr {$strip + 2 * $cell_h - $line_wl}]] \
     VSS  [row_lines $line_vss]]
 
 foreach net [array names lines] {
     foreach y $lines($net) {
         m2_line $y 0 $margin_l
-        m2_line $y [expr {$margin_l + 2 * $cell_w}] $tile_w
+        m2_line $y [expr {$margin_l + $cell_w}] $column_1
+        m2_line $y $right_edge $tile_w
     }
 }
 
-# n-well over the margins
-set well_low  [turned [expr {$row_p - 0.71}]]
-set well_high [expr {$row_p - 0.71}]
-foreach {y1 y2} [list 0 $well_low $well_high [expr {2 * $cell_h - $well_high}] \
-        [expr {2 * $cell_h - $well_low}] $tile_h] {
+# n-well over the strips, margins and seam
+set well_low  [expr {$strip + [turned [expr {$row_p - 0.71}]]}]
+set well_high [expr {$strip + $row_p - 0.71}]
+paint_box nwell 0 0 $tile_w $strip
+paint_box nwell 0 [expr {$tile_h - $strip}] $tile_w $tile_h
+foreach {y1 y2} [list 0 $well_low $well_high [expr {$tile_h - $well_high}] \
+        [expr {$tile_h - $well_low}] $tile_h] {
     paint_box nwell 0 $y1 $margin_l $y2
-    paint_box nwell [expr {$margin_l + 2 * $cell_w}] $y1 $tile_w $y2
+    paint_box nwell [expr {$margin_l + $cell_w}] $y1 $column_1 $y2
+    paint_box nwell $right_edge $y1 $tile_w $y2
 }
 
 # straps that join the rows
@@ -344,7 +356,7 @@ foreach net $left_nets {
 }
 set index 0
 foreach net $right_nets {
-    set strap_x($net,right) [expr {$margin_l + 2 * $cell_w + $strap_in + $strap_step * $index}]
+    set strap_x($net,right) [expr {$right_edge + $strap_in + $strap_step * $index}]
     incr index
 }
 foreach net {VSS VVDD CPA0 CPA1 CNA0 CNA1} {
@@ -353,14 +365,34 @@ foreach net {VSS VVDD CPA0 CPA1 CNA0 CNA1} {
 foreach net {VSS VVDD CPB0 CPB1 CNB0 CNB1} {
     strap $strap_x($net,right) $net 0.07 [expr {$tile_h - 0.07}]
 }
-strap $strap_x(VPU,left) VPU0 0.07 [expr {$cell_h - 0.2}]
-strap $strap_x(VPU,left) VPU1 [expr {$cell_h + 0.2}] [expr {$tile_h - 0.07}]
+set middle [expr {$tile_h / 2}]
+strap $strap_x(VPU,left) VPU0 0.07 [expr {$middle - 0.2}]
+strap $strap_x(VPU,left) VPU1 [expr {$middle + 0.2}] [expr {$tile_h - 0.07}]
 
-# edge dummies, tied to their rails
-set rows_n [list $row_n [turned $row_n] [expr {2 * $cell_h - $row_n}] [expr {$cell_h + $row_n}]]
-set rows_p [list $row_p [turned $row_p] [expr {2 * $cell_h - $row_p}] [expr {$cell_h + $row_p}]]
-set dummy_l [expr {$margin_l + $slot0 - $pitch}]
-set dummy_r [expr {$margin_l + 2 * $cell_w + $pitch - $slot0}]
+# bitline shields
+foreach x [list [expr {$margin_l - $seam / 2}] [expr {$margin_l + $cell_w + $seam / 2}] \
+        [expr {$right_edge + $seam / 2}]] {
+    strap $x VSS 0.07 [expr {$tile_h - 0.07}]
+}
+
+# bitlines through the strips
+set x_bl0  [expr {$margin_l + $x_bl}]
+set x_blb0 [expr {$margin_l + $cell_w - $x_bl}]
+set x_blb1 [expr {$column_1 + $x_bl}]
+set x_bl1  [expr {$right_edge - $x_bl}]
+foreach x [list $x_bl0 $x_blb0 $x_blb1 $x_bl1] {
+    paint_box metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $strip
+    paint_box metal1 [expr {$x - 0.115}] [expr {$tile_h - $strip}] [expr {$x + 0.115}] $tile_h
+}
+
+# Row-end dummies stand as far out as the other column's devices stand across
+# the seam, so the devices at both ends of a row see the same spacing.
+set rows_n [list [expr {$strip + $row_n}] [expr {$strip + [turned $row_n]}] \
+    [expr {$tile_h - $strip - $row_n}] [expr {$tile_h - $strip - [turned $row_n]}]]
+set rows_p [list [expr {$strip + $row_p}] [expr {$strip + [turned $row_p]}] \
+    [expr {$tile_h - $strip - $row_p}] [expr {$tile_h - $strip - [turned $row_p]}]]
+set dummy_l [expr {$margin_l - $slot0 - $seam}]
+set dummy_r [expr {$right_edge + $seam + $slot0}]
 set count 0
 foreach {kind rows w l rail pad} [list nfet $rows_n $pulldown_w $pulldown_l VSS $pad_n \
         pfet $rows_p $pullup_w $pullup_l VVDD $pad_p] {
@@ -376,15 +408,32 @@ foreach {kind rows w l rail pad} [list nfet $rows_n $pulldown_w $pulldown_l VSS 
     }
 }
 
+# edge dummy rows, where the next tile's pull-up rows would be
+set columns [list $dummy_l]
+foreach index {0 1 2 3 4} {
+    lappend columns [expr {$margin_l + [slot $index]}]
+}
+foreach index {4 3 2 1 0} {
+    lappend columns [expr {$right_edge - [slot $index]}]
+}
+lappend columns $dummy_r
+foreach y [list [expr {$strip - [turned $row_p]}] [expr {$tile_h - $strip + [turned $row_p]}]] {
+    foreach x $columns {
+        device pfet XDUMMY$count $x $y $pullup_w $pullup_l
+        incr count
+        tie_block $x $y $pad_p
+    }
+    li_path $dummy_l $y $dummy_r $y
+    foreach side {left right} {
+        centred mcon $strap_x(VVDD,$side) $y 0.085 0.085
+    }
+}
+
 # port labels on metal
 proc port_label {name layer x y} {
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
 }
-set x_bl0  [expr {$margin_l + $x_bl}]
-set x_blb0 [expr {$margin_l + $cell_w - $x_bl}]
-set x_blb1 [expr {$margin_l + $cell_w + $x_bl}]
-set x_bl1  [expr {$margin_l + 2 * $cell_w - $x_bl}]
 set y_label [expr {$tile_h - 0.4}]
 port_label BL0  metal1 $x_bl0  $y_label
 port_label BLB0 metal1 $x_blb0 $y_label
@@ -392,13 +441,13 @@ port_label BL1  metal1 $x_bl1  $y_label
 port_label BLB1 metal1 $x_blb1 $y_label
 port_label WL0  metal2 0.3 [lindex $lines(WL0) 0]
 port_label WL1  metal2 0.3 [lindex $lines(WL1) 0]
-port_label VPU0 metal1 $strap_x(VPU,left) [expr {$cell_h / 2}]
-port_label VPU1 metal1 $strap_x(VPU,left) [expr {1.5 * $cell_h}]
+port_label VPU0 metal1 $strap_x(VPU,left) [expr {$middle / 2}]
+port_label VPU1 metal1 $strap_x(VPU,left) [expr {1.5 * $middle}]
 foreach net {CPA0 CPA1 CNA0 CNA1 VVDD VSS} {
-    port_label $net metal1 $strap_x($net,left) $cell_h
+    port_label $net metal1 $strap_x($net,left) $middle
 }
 foreach net {CPB0 CPB1 CNB0 CNB1} {
-    port_label $net metal1 $strap_x($net,right) $cell_h
+    port_label $net metal1 $strap_x($net,right) $middle
 }
 
 # ------------------------------------------------------------------------------

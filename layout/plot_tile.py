@@ -7,8 +7,8 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH_PX = 720
-HEIGHT_PX = 860
+WIDTH_PX = 660
+HEIGHT_PX = 960
 
 # Wells, diffusion, poly, li, metal 1 and 2, their contacts and the labels
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
