@@ -2,17 +2,24 @@
 # stats_score.py -- flip rates and Hamming distances of the stats bench
 # ==============================================================================
 
+import itertools
 import os
+import re
 import sys
 
+import numpy as np
+
+from mobilekey.challenges import branches, legal_challenges
 from mobilekey.rawfile import RawFileError, read_raw, value_at
-from mobilekey.responses import challenge_distance_pct, flip_rate_pct, inter_instance_pct
-from mobilekey.stimulus import schedule
+from mobilekey.responses import challenge_distance_pct, flip_rate_pct, hamming, inter_instance_pct
+from mobilekey.stimulus import PHASES, schedule, windows
 
 COLUMNS = 16
 INSTANCES = ("a", "b")
 CONDITIONS = ("nominal", "cold", "hot")
 SETTLED_SHARE = 0.8
+NOMINAL_SUPPLY = 1.8
+PULL_UP_BITS = 0x0F
 
 
 def responses(waves, instance, samples):
@@ -40,8 +47,54 @@ def flip_pct(reference, other):
                          [a & b for (_, a), (_, b) in zip(reference, other)])
 
 
-def score(waves_by_condition):
-    _, samples, _ = schedule()
+def _by_challenge(words):
+    """{challenge: word} of one row, which must answer every legal challenge exactly once."""
+    table = dict(words)
+    if len(table) != len(words) or sorted(table) != legal_challenges():
+        raise ValueError("a row needs one response to each of the 25 legal challenges")
+    return table
+
+
+def distinct_responses(words):
+    """Number of different row responses among (challenge, word) pairs of one row."""
+    table = _by_challenge(words)
+    for word in table.values():
+        hamming(word, 0, COLUMNS)
+    return len(set(table.values()))
+
+
+def pulldown_alike_pct(words):
+    """Share of cell answers that agree between challenges differing only in pull-down bits."""
+    table = _by_challenge(words)
+    alike = compared = 0
+    for first, second in itertools.combinations(sorted(table), 2):
+        if first & PULL_UP_BITS == second & PULL_UP_BITS:
+            alike += COLUMNS - hamming(table[first], table[second], COLUMNS)
+            compared += COLUMNS
+    return 100.0 * alike / compared
+
+
+def evaluation_energy_pj(waves, spans, supply=NOMINAL_SUPPLY):
+    """Mean energy drawn from VDD per evaluation, by pull-up branches per side (1 or 2).
+
+    spans holds (challenge, start, end) in ns.
+    """
+    time = waves["time"]
+    current = waves["i(vdd)"]
+    if time[-1] < spans[-1][2] * 1e-9:
+        raise ValueError("the supply current ends before the last evaluation")
+    energies = {1: [], 2: []}
+    for challenge, start, end in spans:
+        inside = (time >= start * 1e-9) & (time <= end * 1e-9)
+        if inside.sum() < 2:
+            raise ValueError(f"no supply samples in the evaluation of {challenge:08b}")
+        energy = -supply * np.trapezoid(current[inside], time[inside])
+        energies[branches(challenge)[0]].append(energy * 1e12)
+    return {count: sum(values) / len(values) for count, values in energies.items()}
+
+
+def score(waves_by_condition, release):
+    _, samples, _ = schedule(release)
     table = {condition: {instance: responses(waves, instance, samples)
                          for instance in INSTANCES}
              for condition, waves in waves_by_condition.items()}
@@ -54,19 +107,46 @@ def score(waves_by_condition):
                                                  [bits for bits, _ in nominal["b"]], COLUMNS)
     figures["hd_challenge_pct"] = sum(challenge_distance_pct([bits for bits, _ in nominal[i]], COLUMNS)
                                       for i in INSTANCES) / len(INSTANCES)
+    rows = {i: [(challenge, bits) for (challenge, _), (bits, _) in zip(samples, nominal[i])]
+            for i in INSTANCES}
+    figures["distinct_responses"] = sum(distinct_responses(rows[i]) for i in INSTANCES) / len(INSTANCES)
+    figures["pulldown_alike_pct"] = sum(pulldown_alike_pct(rows[i]) for i in INSTANCES) / len(INSTANCES)
     settled = sum(bin(mask).count("1") for i in INSTANCES for _, mask in nominal[i])
     figures["settled_nominal_pct"] = 100.0 * settled / (COLUMNS * len(INSTANCES) * len(samples))
     ones = sum(bin(bits).count("1") for i in INSTANCES for bits, _ in nominal[i])
     figures["ones_nominal_pct"] = 100.0 * ones / (COLUMNS * len(INSTANCES) * len(samples))
+    energy = evaluation_energy_pj(waves_by_condition["nominal"], windows(release))
+    figures["energy_one_branch_pj"] = energy[1]
+    figures["energy_two_branch_pj"] = energy[2]
     return figures, table
 
 
-def main():
+def release_of(folder):
+    """Release scheme named by the stimulus that the run's deck includes."""
+    with open(os.path.join(folder, "run.sp")) as handle:
+        for line in handle:
+            match = re.match(r"\.param\s+stimulus_release_(\w+)\s*=", line, re.IGNORECASE)
+            if match:
+                name = match.group(1).lower()
+                if name not in PHASES:
+                    raise ValueError(f"unknown release {name!r} in run.sp")
+                return name
+    raise ValueError("run.sp names no release; give it with --release")
+
+
+def main(argv=sys.argv[1:]):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
+        if argv[:1] == ["--release"] and len(argv) == 2 and argv[1] in PHASES:
+            release = argv[1]
+        elif argv:
+            print("usage: python3 -m mobilekey.stats_score [--release NAME]", file=sys.stderr)
+            return 2
+        else:
+            release = release_of(folder)
         waves = {condition: read_raw(os.path.join(folder, f"stats_{condition}.raw"))
                  for condition in CONDITIONS}
-        figures, table = score(waves)
+        figures, table = score(waves, release)
     except KeyError as error:
         print(f"stats_score: a raw file lacks the vector {error}", file=sys.stderr)
         return 1
@@ -74,7 +154,7 @@ def main():
         print(f"stats_score: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(folder, "stats_responses.txt"), "w") as handle:
-        _, samples, _ = schedule()
+        _, samples, _ = schedule(release)
         for condition in CONDITIONS:
             for instance in INSTANCES:
                 for (challenge, _), (bits, settled) in zip(samples, table[condition][instance]):

@@ -206,7 +206,8 @@ module mobilekey_sequencer (
 
     logic       iso_reg, pre_b_reg, dis_reg, down_reg;
     logic [7:0] line_reg, sel_reg;
-    logic       reset_rise, reset_fall, sense_rise, sense_fall;
+    logic       reset_rise, reset_fall, release_rise, release_fall, sense_rise, sense_fall;
+    logic       rail_reg;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -216,8 +217,9 @@ module mobilekey_sequencer (
             down_reg   <= 1'b1;
             line_reg   <= '0;
             sel_reg    <= '0;
-            reset_rise <= 1'b0;
-            sense_rise <= 1'b0;
+            reset_rise   <= 1'b0;
+            release_rise <= 1'b0;
+            sense_rise   <= 1'b0;
         end else begin
             iso_reg    <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
                            || next_state == S_SETTLE);
@@ -225,8 +227,9 @@ module mobilekey_sequencer (
             dis_reg    <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
                            || next_state == S_SETTLE || next_state == S_RESET);
             pre_b_reg  <= !((next_state == S_IDLE || next_state == S_CAPTURE));
-            reset_rise <= next_state == S_RESET;
-            sense_rise <= (next_state == S_RESOLVE || next_state == S_READ);
+            reset_rise   <= next_state == S_RESET;
+            release_rise <= next_state == S_RELEASE;
+            sense_rise   <= (next_state == S_RESOLVE || next_state == S_READ);
 
             // Idle holds the last legal challenge so that no cell floats
             if ((next_state == S_DOWN || next_state == S_WAKE))
@@ -238,23 +241,32 @@ module mobilekey_sequencer (
             else if (next_state != S_ENTRY)
                 line_reg <= challenge_reg;
 
-            if (next_state == S_RESET || next_state == S_RELEASE || next_state == S_RESOLVE
-                || next_state == S_READ)
+            // The wordline is low through release, so the cell decides on its own
+            // nodes, and rises again for the read in resolve.
+            if (next_state == S_RESET || next_state == S_RESOLVE || next_state == S_READ)
                 sel_reg <= 8'd1 << (start_go || read_go ? ROW : row_reg);
             else
                 sel_reg <= '0;
         end
     end
 
-    // Half-cycle events: the challenge reaches the cells while DIS still
-    // clamps the bitlines, and the strobe fires at mid-cycle.
+    // Half-cycle events. At mid-reset the row rail falls and the challenge
+    // reaches the cells while DIS clamps the bitlines. At mid-release the rail
+    // rises, so the cells decide, and the bitlines are precharged for the read.
+    // The strobe fires at mid-cycle. RAIL comes straight from one flop, because
+    // the rail driver of the selected row holds its state until RAIL falls and
+    // a glitch would release the row early.
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            reset_fall <= 1'b0;
-            sense_fall <= 1'b0;
+            reset_fall   <= 1'b0;
+            release_fall <= 1'b0;
+            sense_fall   <= 1'b0;
+            rail_reg     <= 1'b0;
         end else begin
-            reset_fall <= reset_rise;
-            sense_fall <= sense_rise;
+            reset_fall   <= reset_rise;
+            release_fall <= release_rise;
+            sense_fall   <= sense_rise;
+            rail_reg     <= reset_rise;
         end
     end
 
@@ -262,9 +274,9 @@ module mobilekey_sequencer (
     assign SAE   = sense_rise && sense_fall;
     assign SEL   = sel_reg;
     assign ISO   = iso_reg;
-    assign PRE_B = pre_b_reg;
+    assign PRE_B = pre_b_reg && !(release_rise && release_fall);
     assign DIS   = dis_reg;
-    assign RAIL  = 1'b0;
+    assign RAIL  = rail_reg;
     assign BUSY  = !taking;
 
     // Release from power-down starts the header ramp at once, while entry
