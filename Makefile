@@ -114,3 +114,12 @@ layout-plot: layout-views
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: crossings
+crossings:
+	mkdir -p build/crossings
+	$(PYTHON) -m mobilekey.crossings run build/crossings 2

@@ -1,4 +1,4 @@
-mobilekey macro bench: wake, evaluate and read row 0 through the sequencer
+mobilekey macro bench: wake, evaluate and read rows 0 and 1 through the sequencer
 * ==============================================================================
 * macro.sp -- whole macro with the sequencer in d_cosim
 * ==============================================================================
@@ -40,8 +40,11 @@ AFROMLOGIC [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d li
 * Control buffers on the bench supply
 * ------------------------------------------------------------------------------
 
+* Small cells only, because the control drivers of the core carry the gate
+* charge of PRE_B, DIS, SAE, ISO and RAIL from VDD.
+
 XBSLEEP   sleep_n_s 0 0 vbench vbench sleep  sky130_fd_sc_hd__inv_1
-XBISO     iso_n_s 0 0 vbench vbench iso    sky130_fd_sc_hd__inv_8
+XBISO     iso_n_s 0 0 vbench vbench iso    sky130_fd_sc_hd__inv_1
 XBLINE7   line7_s 0 0 vbench vbench line7  sky130_fd_sc_hd__buf_1
 XBLINE6   line6_s 0 0 vbench vbench line6  sky130_fd_sc_hd__buf_1
 XBLINE5   line5_s 0 0 vbench vbench line5  sky130_fd_sc_hd__buf_1
@@ -58,9 +61,9 @@ XBSEL3    sel3_s 0 0 vbench vbench sel3   sky130_fd_sc_hd__buf_1
 XBSEL2    sel2_s 0 0 vbench vbench sel2   sky130_fd_sc_hd__buf_1
 XBSEL1    sel1_s 0 0 vbench vbench sel1   sky130_fd_sc_hd__buf_1
 XBSEL0    sel0_s 0 0 vbench vbench sel0   sky130_fd_sc_hd__buf_1
-XBPRE_B   pre_s 0 0 vbench vbench pre_b  sky130_fd_sc_hd__inv_8
-XBDIS     dis_n_s 0 0 vbench vbench dis    sky130_fd_sc_hd__inv_8
-XBSAE     sae_s 0 0 vbench vbench sae    sky130_fd_sc_hd__buf_8
+XBPRE_B   pre_s 0 0 vbench vbench pre_b  sky130_fd_sc_hd__inv_1
+XBDIS     dis_n_s 0 0 vbench vbench dis    sky130_fd_sc_hd__inv_1
+XBSAE     sae_s 0 0 vbench vbench sae    sky130_fd_sc_hd__buf_1
 XBRAIL    rail_s 0 0 vbench vbench rail  sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
@@ -109,7 +112,7 @@ save v(xcore.xarray.xtile2.xcell10.q) v(xcore.xarray.xtile2.xcell10.qb) v(xcore.
 save v(xcore.xarray.xtile4.xcell10.q) v(xcore.xarray.xtile4.xcell10.qb) v(xcore.xarray.xtile4.xcell11.q) v(xcore.xarray.xtile4.xcell11.qb) v(xcore.xarray.xtile5.xcell10.q) v(xcore.xarray.xtile5.xcell10.qb) v(xcore.xarray.xtile5.xcell11.q) v(xcore.xarray.xtile5.xcell11.qb)
 save v(xcore.xarray.xtile6.xcell10.q) v(xcore.xarray.xtile6.xcell10.qb) v(xcore.xarray.xtile6.xcell11.q) v(xcore.xarray.xtile6.xcell11.qb) v(xcore.xarray.xtile7.xcell10.q) v(xcore.xarray.xtile7.xcell10.qb) v(xcore.xarray.xtile7.xcell11.q) v(xcore.xarray.xtile7.xcell11.qb)
 option klu
-tran 0.5n 2190n 0 0.5n
+tran 0.5n 2560n 0 0.5n
 set filetype=binary
 write macro.raw
 .endc

@@ -143,3 +143,87 @@ The four cases below were raised later. Each was checked against the built desig
        waiting START's challenge or that default.
      - Sequencer. The late-START and long-idle READ cases are not simulated yet (pending, logic
        bench).
+
+4. Findings on the first macro and the row rail
+-----------------------------------------------
+
+The as-built first macro (run S1) was reviewed against the specification, and the revised evaluation
+on a switched row rail was reviewed before it was built. The ten findings are listed in the table
+below. The runs named here are those of the README, section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The energy window ended at the read's VALID, and PRE_B, DIS and SAE were charged from the
+       bench supply.
+     - serious
+     - The core buffers PRE_B, DIS, SAE, ISO and RAIL on VDD (``mobilekey_control_driver``), the
+       bench cells drive only those inputs, and the window ends with the capture cycle after the
+       first read.
+     - Macro bench ``energy_pj_per_bit`` and its unit tests, per-class energies in the README.
+   * - 12
+     - The energy row was judged on a one-branch challenge.
+     - serious
+     - The macro sequence evaluates 1111_1111, the costliest class, first.
+     - Macro bench ``energy_eval_up2_down2_pj`` and the other class figures.
+   * - 13
+     - A read that flips a cell could still agree with the settled cell.
+     - serious
+     - A row 0 read bit counts only where it also equals the last evaluation response of row 0.
+     - ``tests/test_macro_score.py``.
+   * - 14
+     - Under the clamp the pull-up current alone set the decision, and the clamp current dominated
+       the energy.
+     - serious
+     - The row rail of the second revision: no branch conducts from VVDD while DIS clamps, and the
+       cell decides on its own nodes with the wordline low.
+     - Stats bench runs D1 to D4 (flip rates, ``hd_challenge_pct``, ``distinct_responses``, energy
+       per evaluation), macro bench ``energy_eval_*_pj``.
+   * - 15
+     - release_supply measured the strobe cycle.
+     - moderate
+     - The lowest VVDD is taken over settle, reset and release.
+     - Macro bench ``vvdd_release_min_v`` with its one- and two-branch parts.
+   * - 16
+     - The column load and lumped wordline gates kept l = 0.45, and the stats bitlines carried 12 fF
+       where a macro bitline carries its sense amplifier and precharge.
+     - moderate
+     - Loads at l = 0.15. The stats bitlines carry the sense amplifier input devices, precharge,
+       column load and wire as the macro's do.
+     - ``benches/blocks/bitline_load.sp``: 24.0 fF on a stats and on a macro bitline at 0 V, 30.0
+       fF with the cell node (run D7).
+   * - 17
+     - The reset lines reached every row, so a READ of another row could return a re-resolution.
+     - moderate
+     - The row rail moves only on the selected row, and the macro sequence evaluates row 1 once
+       before row 0 and reads it at the end.
+     - Macro bench ``row1_read_diff_bits`` (row ``row_hold``).
+   * - 18
+     - With the rail at VSS for the whole reset, the old high side's stacks could keep about 80 mV
+       when cold.
+     - serious
+     - The first half of reset keeps the rail at VVDD with every pull-up challenge device off, and
+       the rail falls at mid-reset.
+     - Reset bench with each state held 2 us, measured where the nodes cross 0.3 V after the rail
+       rises, at tt, ss_cold and ff_hot and at tt, -40 C (run D8).
+   * - 19
+     - With the wordline high, charging through the bitlines still favours the pull-ups.
+     - serious
+     - Both releases were tried, and the release with the wordline low was kept.
+     - Stats bench ``pulldown_alike_pct``: 96.2 % with the wordline high (D2), 92.5 % with it low
+       (D3). The pull-down bits still move few responses in either, so the finding stands open and
+       is listed.
+   * - 20
+     - A floating unpowered row picks up the other rows' data at 85 C.
+     - moderate
+     - An NMOS equalizer on RAIL holds BL and BLB together while the rail is low.
+     - Resolve bench at 1.98 V and 85 C with the other rows holding one state on BL and then on
+       BLB: at most 0.31 mV before the rail rises, 0.16 mV of it following the stored data (run
+       D9).

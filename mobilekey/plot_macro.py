@@ -29,7 +29,7 @@ def plot(run, output, stop_ns=700.0):
     span = time <= stop_ns
     label = os.path.basename(run).replace("_", " ")
 
-    figure, axes = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
+    figure, axes = plt.subplots(4, 1, figsize=(8, 7.5), sharex=True)
     axes[0].plot(time[span], waves["v(vdd)"][span], label="VDD")
     axes[0].plot(time[span], waves["v(xcore.vvdd)"][span], label="VVDD")
     axes[0].set_ylabel("supply (V)")
@@ -41,7 +41,12 @@ def plot(run, output, stop_ns=700.0):
         axes[2].plot(time[span], waves[q_name][span], label=f"Q{column}")
         axes[2].plot(time[span], waves[qb_name][span], "--", label=f"QB{column}")
     axes[2].set_ylabel("row 0 cells (V)")
-    axes[2].set_xlabel("time (ns)")
+    for column in (0, 1):
+        q_name, qb_name = cell_nodes(column, row=1)
+        axes[3].plot(time[span], waves[q_name][span], label=f"Q{column}")
+        axes[3].plot(time[span], waves[qb_name][span], "--", label=f"QB{column}")
+    axes[3].set_ylabel("row 1 cells (V)")
+    axes[3].set_xlabel("time (ns)")
     for event in events:
         if event[0] in ("eval", "read") and event[1] * 1e9 <= stop_ns:
             for axis in axes:

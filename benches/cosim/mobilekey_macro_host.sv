@@ -60,11 +60,16 @@ module mobilekey_macro_host (
     // Command sequence
     // ---------------------------------------------------------------------------
 
+    // Two pull-up branches per side first, the costliest class for the energy
     localparam int CHALLENGES = 8;
     logic [7:0] schedule [CHALLENGES] = '{
-        8'b0101_0101, 8'b1010_1010, 8'b0110_0110, 8'b1001_1001,
-        8'b1111_1111, 8'b0101_1111, 8'b1111_0101, 8'b1001_0110
+        8'b1111_1111, 8'b0101_0101, 8'b1010_1010, 8'b0110_0110,
+        8'b1001_1001, 8'b0101_1111, 8'b1111_0101, 8'b1001_0110
     };
+
+    // Row 1 takes the costliest class as well, so that class is also
+    // evaluated once after a read and not only after a wake
+    localparam logic [7:0] ROW1_CHALLENGE = 8'b1111_1111;
 
     // PD is released this long after a rising edge (make wake-offsets)
 `ifndef RELEASE_OFFSET
@@ -75,17 +80,45 @@ module mobilekey_macro_host (
     real    release_offset = `RELEASE_OFFSET;
     integer down_cycles = 4;
 
-    task automatic evaluate(input logic [7:0] value);
-        wait (!busy);
-        @(negedge CLK);
+    task automatic log_result(input string kind, input logic [2:0] which, input logic [7:0] value);
+        if (kind == "eval")
+            $fdisplay(log_file, "eval %0.3f %0d %02h %04h", $realtime, which, value, response);
+        else if (kind == "read")
+            $fdisplay(log_file, "read %0.3f %0d %04h", $realtime, which, response);
+        else
+            $fdisplay(log_file, "%s %0.3f", kind, $realtime);
+        $fflush(log_file);
+    endtask
+
+    // Release just after a rising edge, with the first START already waiting
+    task automatic wake(input logic [7:0] value);
+        repeat (down_cycles) @(posedge CLK);
+        #(release_offset);
+        log_result("release", 3'd0, 8'd0);
         challenge = value;
         row       = 3'd0;
         start     = 1'b1;
+        pd        = 1'b0;
+        @(posedge valid);
+        start = 1'b0;
+        log_result("eval", 3'd0, value);
+        log_result("first_valid", 3'd0, 8'd0);
+    endtask
+
+    task automatic evaluate(input logic [2:0] which, input logic [7:0] value);
+        wait (!busy);
+        @(negedge CLK);
+        challenge = value;
+        row       = which;
+        start     = 1'b1;
         @(posedge valid or posedge error);
         start = 1'b0;
-        if (error) $fdisplay(log_file, "error %0.3f %02h", $realtime, value);
-        else       $fdisplay(log_file, "eval %0.3f %02h %04h", $realtime, value, response);
-        $fflush(log_file);
+        if (error) begin
+            $fdisplay(log_file, "error %0.3f %02h", $realtime, value);
+            $fflush(log_file);
+        end else begin
+            log_result("eval", which, value);
+        end
     endtask
 
     task automatic read_row(input logic [2:0] which);
@@ -95,7 +128,24 @@ module mobilekey_macro_host (
         read = 1'b1;
         @(posedge valid);
         read = 1'b0;
-        $fdisplay(log_file, "read %0.3f %0d %04h", $realtime, which, response); $fflush(log_file);
+        log_result("read", which, 8'd0);
+    endtask
+
+    // Row 1 before every row 0 read, so a missing strobe cannot agree
+    task automatic read_pairs();
+        repeat (2) begin
+            read_row(3'd1);
+            read_row(3'd0);
+        end
+    endtask
+
+    // PD from a powered state: the sequencer isolates first, then sleeps
+    task automatic power_down();
+        wait (!busy);
+        @(negedge CLK);
+        pd = 1'b1;
+        log_result("power_down", 3'd0, 8'd0);
+        repeat (3) @(posedge CLK);
     endtask
 
     initial begin
@@ -105,31 +155,22 @@ module mobilekey_macro_host (
         #0.4 ready = 1'b1;
         #1   rst_n = 1'b1;
 
-        // Power-down, then release just after a rising edge
-        repeat (down_cycles) @(posedge CLK);
-        #(release_offset);
-        $fdisplay(log_file, "release %0.3f", $realtime); $fflush(log_file);
-        challenge = schedule[0];
-        row       = 3'd0;
-        start     = 1'b1;
-        pd        = 1'b0;
-        @(posedge valid);
-        start = 1'b0;
-        $fdisplay(log_file, "eval %0.3f %02h %04h", $realtime, schedule[0], response); $fflush(log_file);
-        $fdisplay(log_file, "first_valid %0.3f", $realtime); $fflush(log_file);
+        wake(schedule[0]);
+        read_pairs();
 
-        // Row 1 before every row 0 read, so a missing strobe cannot agree
-        for (int index = 0; index < CHALLENGES; index++) begin
-            if (index > 0) evaluate(schedule[index]);
-            repeat (2) begin
-                read_row(3'd1);
-                read_row(3'd0);
-            end
+        // Row 1 gets its own evaluation, which every later read of row 1 must return
+        evaluate(3'd1, ROW1_CHALLENGE);
+
+        for (int index = 1; index < CHALLENGES; index++) begin
+            evaluate(3'd0, schedule[index]);
+            read_pairs();
         end
+        read_row(3'd1);
 
-        evaluate(schedule[0]);
+        power_down();
+        wake(schedule[0]);
         wait (!busy);
-        $fdisplay(log_file, "done %0.3f", $realtime); $fflush(log_file);
+        log_result("done", 3'd0, 8'd0);
         $fclose(log_file);
     end
 

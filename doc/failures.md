@@ -108,3 +108,58 @@ The decision is made while both nodes are still below the nfet threshold, so the
 challenge bits move few responses, and one cell gives far fewer than 25 distinct answers. The
 distance between one cell's responses to different challenges is therefore near the 30 % stretch
 row. No fix is in place.
+
+## 14. The clamped evaluation missed flip_hot on honest bitline loads
+
+Once the stats bitlines carried the sense amplifier input devices, precharge and column load of a
+macro bitline (24 fF at 0 V instead of 12 fF), the clamped evaluation gave a flip rate of 16.4 % at
+1.98 V and 85 C over 16 seeds (run D1), above the 15 % limit. Each evaluation also cost 40 pJ with
+one pull-up branch per side and 70 pJ with two, for the two rows of the bench. The heavier bitlines
+lengthen the time in which the pull-up current alone charges the nodes, so supply and temperature
+move more decisions. The evaluation now runs on the switched row rail with the wordline low (note 17).
+
+## 15. Release with the wordline high on the row rail
+
+With the row rail and the wordline held high, DIS falling and the rail rising half a cycle later,
+the flip rates fell to 3.6 % and 6.0 % and the evaluation to 6.1 to 6.7 pJ (run D2), but the cell
+still charged about 30 fF of bitline through its pull-ups before any pull-down conducted. The
+pull-down bits changed a response in only 3.8 % of the pairs, hd_challenge stayed at 29.8 % and a
+row gave 10.8 distinct responses over the 25 challenges. This release was not kept.
+
+## 16. Slow rail rise
+
+A rail driver with a 0.84 um PMOS, which lets the rail rise in about 3 ns so that the pull-downs act
+near the trip point, gained only 2 points of pull-down influence and raised flip_hot to 11.9 %
+(17.5 % in the worst seed) over 8 seeds (run D4). The rail PMOS is back at 4 um.
+
+## 17. Release by the wordline, second time
+
+Failure note 10 (a wordline release at 38 % flip rate) did not recur on the row rail. The wordline
+now falls while DIS still holds the bitlines and nothing conducts from the rail, and the decision
+starts at the rail edge, one net for both sides of every cell of the row. The cell decides on
+about 5 fF of its own nodes. Over 16 seeds the flip rates are 9.1 % and 10.0 % and hd_challenge is
+31.6 % (run D3), at 9.0 to 9.7 pJ per evaluation of the two bench rows. This is the evaluation
+that is kept. Its kT/C noise (about 0.9 mV) is larger than with the bitlines attached.
+
+## 18. Release scheme taken from a deck comment
+
+The stats scoring first read the release scheme from a comment that the stimulus wrote into the
+deck, but signoff strips comments from decks, so every run's scoring failed. The stimulus now
+writes a `.param` that the scoring reads from the run's deck.
+
+## 19. Mid-reset node difference below the solver's resolution
+
+With 2 us holds, the reset bench runs with a 5 ns maximum step. The node difference at mid-reset
+then read 4 to 10 mV and changed sign between a 5 ns and a 0.5 ns step, while a 0.05 ns step gave
+0.017 mV, so the figure was solver tolerance on nodes near 0 V. The bench now prints only the part
+that depends on the previous state where the nodes cross 0.3 V after the rail rises, which is
+stable to a few microvolts across step sizes.
+
+## 20. Tile matching at the edges and the column seam
+
+The first drawn tile had dummy devices only at the ends of each device row, and BLB carried 0.9 fF
+more than BL, because BLB0 and BLB1 ran side by side at the seam between the two columns while BL0
+and BL1 lay at the outer edges. A cell that decides while it charges its bitlines is biased by such
+a difference in every cell of a column. The tile now has a row of dummy devices along its top and
+bottom edges and a VSS shield between the columns and outside each BL, which leaves 0.03 fF between
+BL and BLB and 0.01 fF between Q and QB in the extraction. The tile grew from 383 to 505 um2.
