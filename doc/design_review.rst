@@ -12,8 +12,9 @@ mobilekey design review
 The plan was reviewed before design work against the specification and the locked limits, and a second
 set of cases was raised later by reading the plan. Each finding below was worked into the design or the
 benches. The table gives the failing case, its severity, the fix and the run or test that covers it.
-Figures quoted here come from the schematic, in run S1 and the review runs named in the README,
-sections 3 and 4.
+Figures quoted in sections 2 and 3 come from the schematic of the first macro, in run S1 and the
+review runs of that design. Those of section 4 come from the runs named in the README, sections 3
+and 5.
 
 2. Findings of the first review
 -------------------------------

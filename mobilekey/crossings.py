@@ -68,6 +68,9 @@ SHOWN = {
     "resolve": ["node_diff_mv", "bitline_diff_mv", "ones"],
 }
 
+FIGURES = {name for checks in CHECKS.values() for name, _, _ in checks}
+FIGURES |= {name for names in SHOWN.values() for name in names}
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -105,6 +108,8 @@ def read_figures(folder):
                 try:
                     value = float(match.group(2))
                 except ValueError:
+                    if match.group(1) in FIGURES:
+                        raise ValueError(f"{path}: unreadable figure line: {line.strip()}")
                     continue
                 figures.setdefault(match.group(1), []).append(value)
     return figures
@@ -145,7 +150,12 @@ def table(root, returncodes=None):
                 lines.append(f"| {bench} | {label} | not run | not run |")
                 failures += 1
                 continue
-            figures = read_figures(folder)
+            try:
+                figures = read_figures(folder)
+            except ValueError as error:
+                lines.append(f"| {bench} | {label} | unreadable | fails ({error}) |")
+                failures += 1
+                continue
             verdict, failed = judge(bench, figures)
             code = (returncodes or {}).get((bench, label))
             if not figures:

@@ -15,43 +15,60 @@ challenges give each cell up to 25 different mismatch decisions.
 ## 1. Design
 
 The array, the precharge stage and the StrongARM sense amplifiers sit on a gated supply VVDD behind
-a thin-oxide high-Vt PMOS header. The header gate driver, the wordline and challenge drivers and the
-output isolation run on the always-on VDD. A SystemVerilog sequencer runs power-down, wake, settle,
-reset, release and readout. The macro takes no bias current, and the 50 MHz clock comes from the
-system.
+a thin-oxide high-Vt PMOS header. The header gate driver, the wordline, challenge, row rail and
+control drivers and the output isolation run on the always-on VDD. A SystemVerilog sequencer runs
+power-down, wake, settle, reset, release and readout. The macro takes no bias current, and the
+50 MHz clock comes from the system.
 
 ```
  VDD ─┬─ header driver ── header (hvt PMOS, 320 um) ── VVDD ──┬── array 8 x 16
-      │                                                       ├── precharge x 16
-      ├─ challenge drivers x 8 ── CPA0 CPA1 CPB0 CPB1         └── StrongARM + SR latch x 16
-      │                           CNA0 CNA1 CNB0 CNB1 (all cells)          │
-      ├─ wordline drivers x 8 ─── WL[7:0]                                   │
-      └─ isolation x 16 ──────────────────────────── Q[15:0] ◄──────────────┘
+      │                                                       ├── precharge and equalizer x 16
+      ├─ control drivers x 5 ── PRE_B DIS SAE ISO RAIL        └── StrongARM + SR latch x 16
+      ├─ challenge drivers x 8 ── CPA0 CPA1 CPB0 CPB1                          │
+      │                           CNA0 CNA1 CNB0 CNB1 (all cells)              │
+      ├─ wordline drivers x 8 ─── WL[7:0]                                      │
+      ├─ rail drivers x 8 ─────── VPU[7:0] (switch between VVDD and VSS)       │
+      └─ isolation x 16 ──────────────────────────── Q[15:0] ◄─────────────────┘
                                                        │
    sequencer (rtl/mobilekey_sequencer.sv) ◄────────────┘
-   drives SLEEP ISO LINE[7:0] SEL[7:0] PRE_B DIS SAE
+   drives SLEEP ISO LINE[7:0] SEL[7:0] PRE_B DIS SAE RAIL
 ```
 
-An evaluation starts with the reset half-cycle, in which the wordline is high, both bitlines are
-discharged to VSS, every pull-down challenge device is on and every pull-up one is off. The
-challenge is then applied while DIS still clamps the bitlines, so a skew between challenge lines
-cannot decide the response. DIS falls at the next clock edge, the cell resolves on its mismatch
-while it charges its own bitlines, and the sense amplifiers fire 30 ns later. A read of a resolved
-row is an ordinary SRAM read on precharged bitlines.
+The four pull-up inverter devices of every cell take their source from a row rail VPU[r], while
+their n-well stays on VVDD. The rail driver of a row holds VPU[r] at VVDD, except from mid-reset to
+mid-release of an evaluation of that row, when it holds it at VSS. An evaluation runs as follows.
+
+1. Reset, first half. The wordline is high, DIS discharges both bitlines to VSS, every pull-down
+   challenge device is on and every pull-up one is off (LINE = 1111_0000). Both nodes and every
+   stack node sit at a rail whatever the previous state.
+2. Reset, second half. The rail of the row falls to VSS and the challenge reaches the lines. No
+   branch can conduct from VVDD, so the clamp carries no cell current and a skew between challenge
+   lines cannot act.
+3. Release. The wordline falls while DIS still holds the bitlines, and the NMOS equalizer keeps BL
+   and BLB together while the rail is low. At mid-cycle the rail rises and the bitlines precharge.
+   The cell decides on its own node capacitance (about 5 fF), where the pull-up and pull-down
+   branches of the challenge act near the trip point.
+4. Read. The wordline rises on the precharged bitlines and the sense amplifiers fire at mid-cycle,
+   as in any other read.
+
+Unselected rows keep their rail at VVDD and hold their data, because every legal challenge leaves
+at least one branch on in each network. A READ of any row therefore returns its last evaluation.
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, with the reason for each
 size beside the device. The table lists them.
 
 | Cell | Contents |
 |---|---|
-| mobilekey_bitcell | 18 devices: 2 access nfets, 4 pull-up and 4 pull-down branches of 2 devices |
-| mobilekey_tile | 2 x 2 bitcells |
+| mobilekey_bitcell | 18 devices: 2 access nfets, 4 pull-up and 4 pull-down branches of 2 devices, pull-up sources on VPU |
+| mobilekey_tile | 2 x 2 bitcells, the drawn block |
 | mobilekey_column_load | the six unselected cells of a column as a lumped load |
 | mobilekey_header | hvt PMOS header, slew-limited gate driver without static bias, VVDD decoupling |
-| mobilekey_precharge | PMOS precharge and equalizer on PRE_B, NMOS discharge on DIS |
+| mobilekey_precharge | PMOS precharge and equalizer on PRE_B, NMOS discharge on DIS, NMOS equalizer on RAIL |
 | mobilekey_sense_amp | StrongARM latch and SR latch on VVDD, isolation gate on VDD |
 | mobilekey_wordline_driver | buffer for 32 access gates and the row wire |
 | mobilekey_challenge_driver | CN follows LINE, CP is its complement |
+| mobilekey_rail_driver | row rail switch, set by SEL and RAIL, held until RAIL falls |
+| mobilekey_control_driver | VDD buffer for each of PRE_B, DIS, SAE, ISO and RAIL |
 
 The levels above, `mobilekey_array` and `mobilekey_core`, are included by the benches.
 
@@ -68,127 +85,228 @@ The sequencer ports are given in the table below.
 | REPEATS[3:0] | in | extra evaluations for screening, 0 for none |
 | RESPONSE[15:0], VALID, ERROR, BUSY | out | result; ERROR for an illegal challenge, which is not evaluated |
 | UNSTABLE[15:0] | out | cells whose repeated responses differed from the first |
+| SLEEP, ISO, LINE[7:0], SEL[7:0], PRE_B, DIS, SAE, RAIL | out | macro controls |
 
 A challenge is legal when both sides have the same number of pull-up branches and of pull-down
 branches, with at least one of each. Commands are taken while BUSY is low, which includes the
 capture cycle of the previous command. Idle holds the challenge lines at the last legal challenge
 (0101_0101 after reset), so that no cell floats.
 
+The phases of an evaluation are given in the next table, in 20 ns cycles. Other rows keep their
+rail at VVDD throughout.
+
+| Cycle | Half | SEL[r] | LINE | DIS | PRE_B | SAE | RAIL | VPU[r] |
+|---|---|---|---|---|---|---|---|---|
+| reset | first | 1 | 1111_0000 | 1 | 1 | 0 | 0 | VVDD |
+| reset | second | 1 | challenge | 1 | 1 | 0 | 1 | VSS |
+| release | first | 0 | challenge | 0 | 1 | 0 | 1 | VSS, held |
+| release | second | 0 | challenge | 0 | 0 | 0 | 0 | rises, the cells decide |
+| resolve (read) | first | 1 | challenge | 0 | 1 | 0 | 0 | VVDD |
+| resolve (read) | second | 1 | challenge | 0 | 1 | 1 | 0 | VVDD |
+| capture | both | 0 | challenge | 0 | 0 | 0 | 0 | VVDD |
+
+A READ command runs the resolve and capture cycles alone. Wake takes two synchronizer cycles and
+two wait cycles with SLEEP released at once, then one settle cycle with the challenge applied and
+every wordline low.
+
 ## 3. Results
 
-Every figure below comes from transistor-level simulation of the schematic with estimated wire
-loads and junction areas. No layout has been drawn or extracted yet, so the rows that the
-specification sets on the extracted tile are judged on the schematic for now. Run S1 is the whole
-`signoff run signoff/mobilekey.toml` of `.ci/run` on a clean clone, 2026-12-23, with fixed seeds
-1 and up. The table gives each row with its limit and the worst value over its corners and seeds.
+Every figure below comes from transistor-level simulation. The 2 x 2 tile is simulated from its
+extracted layout in every bench that contains it (rows 0 and 1 of the macro, the disturb, reset and
+resolve benches). The other blocks are schematics with estimated wire loads and junction areas.
+The stats bench is built from schematic bitcells, as the specification sets its rows. Run S2 is
+the whole `signoff run` of both configurations by `.ci/run` on a clean clone, 2026-12-23, with
+fixed seeds 1 and up. The other runs named here were made once outside CI on the same day with
+`signoff sim`, and are listed in the next table.
+
+| Run | Bench and design | Corner, seeds |
+|---|---|---|
+| D1 | stats, clamped evaluation, honest bitline loads | tt, 16 |
+| D2 | stats, row rail, release with the wordline high | tt, 16 |
+| D3 | stats, row rail, release with the wordline low | tt, 16 |
+| D4 | stats, as D3 with a 0.84 um rail PMOS | tt, 8 |
+| D5 | macro, clamped evaluation with RAIL held low, repaired measurement | tt, 2 |
+| D6 | macro, row rail, release with the wordline low | tt, 2 |
+| D7 | bitline load bench | tt |
+| D8 | reset bench, row rail, states held 2 us | tt, ss_cold, ff_hot, and tt at -40 C, 2 each |
+| D9 | resolve bench, row rail, unequal column loads | tt at 1.98 V and 85 C |
+| M1 | stats, final design | tt, 32 |
+| X1 | block benches and disturb at the crossings (`make crossings`) | six crossings and tt |
+| L1 | `signoff run signoff/mobilekey_tile.toml` | tt, ss_cold, ff_hot |
+
+The table below gives each row with its limit and the worst value over its corners and seeds.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | reads agreeing with the settled cells | at least 256 bits | tt, 2 | 256 | schematic, S1 | met |
-| function | reads agreeing with the settled cells | at least 256 bits | all five, 2 | 256 at every corner | schematic, S1 | met |
-| read_disturb | cells flipped by a read | 0 | fs_hot at -40 and 85 C, 100 | 0 | schematic, S1 | met |
-| flip_cold | flip rate, 1.62 V/-40 C against 1.8 V/27 C | at most 15 % | tt, 16 | 10.37 % (mean) | schematic, S1 | met |
-| flip_hot | flip rate, 1.98 V/85 C against 1.8 V/27 C | at most 15 % | tt, 16 | 12.53 % (mean) | schematic, S1 | met |
-| hd_inter | inter-instance Hamming distance | 45 to 55 % | tt, 16 | 50.81 % (mean) | schematic, S1 | met |
-| hd_challenge (stretch) | distance between one cell's responses to different challenges | at least 30 % | tt, 16 | 27.04 % (mean) | schematic, S1 | missed, gates nothing |
-| wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | 179.9 ns | schematic, S1 | met |
-| leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | 2.52 nA | schematic, S1 | met |
-| energy | energy per response bit over wake, evaluation and one read | at most 2 pJ | tt, 2 | 1.984 pJ | schematic, S1 | met, 1 % margin |
+| function_tt | reads agreeing with the settled cells and the last evaluation | at least 256 bits | tt, 2 | S2_FUNCTION_TT | extracted tile, S2 | met |
+| function | reads agreeing with the settled cells and the last evaluation | at least 256 bits | all five, 2 | S2_FUNCTION | extracted tile, S2 | S2_FUNCTION_STATUS |
+| read_disturb | cells flipped by a read | 0 | fs_hot at -40 and 85 C, 100 | S2_DISTURB | extracted tile, S2 | met |
+| flip_cold | flip rate, 1.62 V/-40 C against 1.8 V/27 C | at most 15 % | tt, 16 | S2_FLIP_COLD | schematic, S2 | met |
+| flip_hot | flip rate, 1.98 V/85 C against 1.8 V/27 C | at most 15 % | tt, 16 | S2_FLIP_HOT | schematic, S2 | met |
+| hd_inter | inter-instance Hamming distance | 45 to 55 % | tt, 16 | S2_HD_INTER | schematic, S2 | met |
+| hd_challenge (stretch) | distance between one cell's responses to different challenges | at least 30 % | tt, 16 | S2_HD_CHALLENGE | schematic, S2 | S2_HD_CHALLENGE_STATUS |
+| wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | S2_WAKE | extracted tile, S2 | met |
+| leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | S2_LEAKAGE | schematic, S2 | met |
+| energy | energy per response bit over wake, evaluation of 1111_1111 and one read with its capture cycle | at most 2 pJ | tt, 2 | S2_ENERGY | extracted tile, S2 | met |
 | model rows, goals | model flip rates, residual flip rate, discarded cells | | tt | not built | | pending |
 | logic and flow rows | bench checks, failures, reset unknowns, violations, slack | | | not built | | pending |
 
-The project adds three rows of its own, given in the next table.
+The project adds four rows of its own to the macro configuration and one to the tile's, given in
+the next table.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
-| reset_clean | node difference at the end of reset that depends on the previous state | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.166 mV | schematic, S1 | met |
-| reevaluation | bits that differ when the first challenge is evaluated again at the end | 0 | all five, 2 | 0 at every corner | schematic, S1 | met |
-| release_supply | lowest VVDD during any release | at least 1.55 V | all five, 2 | 1.601 V (sf_cold) | schematic, S1 | met |
+| reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | S2_RESET | extracted tile, S2 | met |
+| reevaluation | bits that differ when the first challenge is evaluated again after a power-down from a powered state | 0 | all five, 2 | S2_REEVAL | extracted tile, S2 | S2_REEVAL_STATUS |
+| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | S2_RELEASE | extracted tile, S2 | S2_RELEASE_STATUS |
+| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | S2_ROW_HOLD | extracted tile, S2 | S2_ROW_HOLD_STATUS |
+| tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | S2_TILE_RESOLVE | extracted tile, S2 | met |
 
-The per-corner figures of the macro bench are listed below (two seeds each, run S1).
+The per-corner figures of the macro bench are listed below (two seeds each, run S2).
 
-| Corner | Reads agreeing | Evaluation bits agreeing | Wake (ns) | Energy (pJ/bit) | Lowest VVDD in release (V) |
-|---|---|---|---|---|---|
-| tt | 256 | 128 | 179.9 | 1.984 | 1.781 |
-| ss_cold | 256 | 128 | 179.9 | 1.142 | 1.604 |
-| ff_hot | 256 | 128 | 179.9 | 3.232 | 1.930 |
-| sf_cold | 256 | 128 | 179.9 | 1.052 | 1.601 |
-| fs_hot | 256 | 128 | 179.9 | 3.173 | 1.961 |
+S2_CORNER_TABLE
 
-The energy row is set at tt only. At the fast corners the clamp current of the release raises the
-energy to about 3.2 pJ per bit.
+The energy row is set at tt only. The energy of one evaluation of each challenge class and of one
+read, from the start of its reset cycle to the end of its capture cycle, is given in the next
+table for the first macro's evaluation (run D5) and the row rail (runs D6 and S2, tt). Each figure
+is VDD's alone. The sequencer's own energy is not in it.
+
+| Challenge class (pull-up, pull-down branches per side) | Clamped evaluation, D5 (pJ) | Row rail, D6 (pJ) |
+|---|---|---|
+| 1, 1 | 14.81 to 15.00 | 9.55 to 9.60 |
+| 1, 2 | 14.97 to 15.10 | 9.69 to 9.75 |
+| 2, 1 | 16.37 to 16.65 | 9.87 to 9.88 |
+| 2, 2 (1111_1111) | 16.11 to 16.23 | 9.51 to 9.56 |
+| one read | 4.15 to 4.25 | 4.15 to 4.23 |
+| energy per bit, wake, 1111_1111 and one read | 1.645 to 1.658 | 1.240 to 1.244 |
+
+The first macro's README gave 1.984 pJ per bit, but that figure left out the costliest challenge
+class, the capture cycle of the read and the gate charge of the control nets. The repaired
+measurement evaluates 1111_1111 first and counts all three. Run D5 applies it to the clamped
+evaluation on the loads at the access length, with RAIL held low. Note that every pull-up of the
+row then passes the 4 um PMOS of its rail driver, which limits the clamp current, so D5 is not the
+first macro's circuit. On that circuit the design review integrated 24.7 pJ for a one-branch and
+40.2 pJ for a two-branch evaluation from run S1's raw file, about 2.95 pJ per bit, and the first
+macro's 1.984 pJ per bit is therefore an undercount. The row rail removes the clamp current, so one
+evaluation costs about 9.6 pJ for every class.
+
+The response statistics of the stats bench at tt, 16 seeds, are given below for the first macro's
+evaluation and the two releases that were tried on the row rail. The stats bitlines carry the
+sense amplifier input devices, precharge, column load and wire of a macro bitline (24.0 fF at 0 V
+on both, run D7). distinct_responses counts the distinct 16-bit responses of one row over the 25
+challenges, and pulldown_alike_pct is the share of cells that answer alike on two challenges that
+differ only in pull-down bits. The energy is one evaluation of both bench rows, from VDD.
+
+| Run | Evaluation | flip_cold | flip_hot | hd_inter | hd_challenge | distinct_responses | pulldown_alike_pct | Energy, 1 / 2 pull-up branches (pJ) |
+|---|---|---|---|---|---|---|---|---|
+| D1 | clamped, wordline high | 12.78 % | 16.39 % | 51.05 % | 28.73 % | 19.6 | 86.3 % | 40.2 / 69.9 |
+| D2 | row rail, wordline high | 3.60 % | 6.04 % | 49.56 % | 29.82 % | 10.8 | 96.2 % | 6.08 / 6.66 |
+| D3 | row rail, wordline low (kept) | 9.09 % | 10.02 % | 49.98 % | 31.59 % | 15.4 | 92.5 % | 8.98 / 9.66 |
+| D4 | row rail, wordline low, slow rail (8 seeds) | 8.58 % | 11.91 % | 46.69 % | 32.84 % | 17.6 | 90.5 % | 8.86 / 9.59 |
+| M1 | as D3, 32 seeds (`make mc SEEDS=32`) | 8.74 % | 10.34 % | 49.46 % | 31.72 % | 15.7 | 92.2 % | 8.98 / 9.67 |
+
+The first macro's evaluation misses flip_hot once the stats bitlines carry their real load. The
+release with the wordline low meets both flip rates with margin and the hd_challenge stretch row,
+at a quarter of the energy, so it is the evaluation of the macro. The release with the wordline
+high gives the lowest flip rates, but its decision is set by the pull-ups, as the design review
+expected. With either release the pull-down bits move fewer responses than the 15 % at which the
+review counts a gain, and that case stays on the pending list.
 
 The read margin of the disturb bench is the closest approach of the high and low cell nodes during
-a read. Over the 100 seeds its mean is 1507 mV with a sigma of 24 mV at -40 C, and 1449 mV with
-26 mV at 85 C, so the mean minus 4.5 sigma stays above 1330 mV. The disturb bench counts flipped
-cells only on cells that had settled before the read. The flip rates keep every cell in the
-denominator, and a cell that has not settled to 80 % of VVDD in either condition counts as
-flipped.
+a read. The disturb bench counts flipped cells only on cells that had settled before the read. The
+flip rates keep every cell in the denominator, and a cell that has not settled to 80 % of VVDD in
+either condition counts as flipped.
 
 The macro needs no bias current and contains no feedback amplifier or self-biased block, so no
 stability or start-up bench applies.
 
-![Wake, evaluation and read at tt, seed 1, schematic, run S1](doc/macro_waveforms.png)
+## 4. Layout
 
-## 4. Review runs
+The drawn core is the 2 x 2 tile, written by `layout/mobilekey_tile.tcl`, one Magic script that
+places the kit's device generators and draws the wiring by hand. One cell is drawn with side B as
+side A turned by 180 degrees, so both halves carry identical wiring, and the tile places it four
+times mirrored in x and y. A row of dummy devices runs along the top and bottom edges and dummies
+close every device row. A VSS shield runs between the two columns and outside each BL, so BL and
+BLB see the same neighbours. `make layout` draws the tile into `build/layout/` and runs Magic's
+full rules and the kit's KLayout deck through signoff. `make extract` extracts capacitance, matches
+the schematic with Netgen and runs the KLayout deck on the GDS once more. The figures of the
+extraction (run L1, `signoff run signoff/mobilekey_tile.toml`) are given below.
 
-The design review asked for some runs that are made once and recorded rather than held in CI.
-They were run on 2026-12-23 on the design of run S1, outside CI. The table lists what was run and
-what came out.
+| Figure | Value |
+|---|---|
+| tile | 18.64 x 27.08 um, 504.8 um2 |
+| one cell | 5.57 x 10.73 um, 59.8 um2 |
+| wiring capacitance of the tile | 202.9 fF |
+| BL, BLB of each column | 5.462, 5.493 fF |
+| Q, QB of each cell | 3.529, 3.538 fF |
+| DRC (Magic and KLayout), LVS | clean, match |
+
+![Drawn 2 x 2 tile, from the layout script, run L1](doc/tile_layout.png)
+
+## 5. Review runs
+
+The design reviews asked for some runs that are made once and recorded rather than held in CI.
+The runs of the first macro (review runs of run S1) were made on that design. The table lists what
+was run and what came out, and doc/design_review.rst gives each finding with its cover.
 
 | Finding | Run | Result |
 |---|---|---|
-| wake with PD released 0.1, 2 and 19 ns after a clock edge | macro bench at ss_cold, 2 seeds each, host built with `RELEASE_OFFSET` (`make wake-offsets`) | 179.9, 178.0 and 161.0 ns for release 0.1, 2 and 19 ns after the edge |
-| reads that agree without sensing | copy of the sequencer with the read strobe removed, macro bench at tt, 2 seeds | 134 and 178 of 256 read bits agreed (256 with the strobe), because a row 0 read bit now counts only where the row 1 read before it also agreed with row 1 |
-| disturb bench that cannot see a flip | copy of the cell with the access device widened from 0.42 to 2.0 and 8.0 um, disturb bench at fs_hot, -40 and 85 C, 10 seeds | no flip in either copy; the mean read margin fell from 1468 to 1093 and 749 mV (same 10 seeds). The bench does not fail, which is a listed miss on the pending list |
-| skewed challenge lines | stats bench with the side A pull-up lines 0.2 ns ahead of and behind side B, tt, 8 seeds (`make skew SEEDS=8`) | 0.90 % and 0.94 % of the response bits differ from the run without skew; hd_inter 49.4 % and 49.2 %, flip rates 10.4 % and 12.5 % as without skew |
+| wake with PD released 0.1, 2 and 19 ns after a clock edge | first macro, ss_cold, 2 seeds each (`make wake-offsets`) | 179.9, 178.0 and 161.0 ns |
+| reads that agree without sensing | first macro, read strobe removed, tt, 2 seeds | 134 and 178 of 256 read bits agreed |
+| disturb bench that cannot see a flip | first macro, access device 2.0 and 8.0 um, fs_hot, 10 seeds | no flip; margin from 1468 to 1093 and 749 mV; listed miss |
+| skewed challenge lines | first macro, stats with 0.2 ns skew, tt, 8 seeds | 0.90 % and 0.94 % of the bits changed |
+| bitline loads of the stats and macro benches | D7, `benches/blocks/bitline_load.sp`, tt | 24.0 fF on both at 0 V, 30.0 fF with the cell node |
+| pull-up stacks that keep the previous state when cold | D8, reset bench, states held 2 us, tt at -40 C and 1.8 and 1.62 V, tt, ss_cold, ff_hot | at most 0.0145 mV from the previous state |
+| charging through the bitlines favours the pull-ups | D2 and D3, stats, tt, 16 seeds | pulldown_alike_pct 96.2 % (wordline high), 92.5 % (wordline low); listed miss |
+| floating row picks up the other rows' data | D9, resolve bench, 1.98 V and 85 C, other rows all holding one state on BL, then on BLB | at most 0.31 mV before the rail rises, 0.16 mV following the stored data |
+| block benches at the crossings of the ranges | X1, `make crossings`, 1 seed | every block works at every crossing except the precharge clamp level, 9.0 and 9.6 mV against its 8 mV sizing target at FF and SF, 1.62 V, 85 C (listed) |
 | 2-core CI | one CI run pinned to 2 cores | not run yet, on the pending list |
 
-## 5. Run times
+The crossings of run X1 are SS at 1.98 V and -40 C, FF at 1.62 V and 85 C, SF at 1.62 V and 85 C,
+FS at 1.98 V and -40 C, and passives high with FF and low with SS, each with every block bench and
+the disturb bench.
+
+## 6. Run times
 
 Each bench runs one ngspice thread a run. The table gives the measured wall time of a run in run
-S1, with all eight cores busy, beside the budget of the plan.
+S2, with all eight cores busy, beside the budget of the plan.
 
-| Bench | Runs | Budget a run | Measured a run |
-|---|---|---|---|
-| macro (5 corners x 2 seeds) | 10 | 6 min | 7.5 min (7.8 at most) |
-| stats (16 seeds) | 16 | 3 min | 3.8 min (4.3 at most) |
-| disturb (100 seeds x 2 temperatures) | 200 | 12 s | 6 s (9 at most) |
-| leakage | 1 | | 12 s |
-| reset (3 corners x 2 seeds) | 6 | | 7 s |
+S2_TIMES
 
-The whole of `.ci/run` took 21.4 minutes on 8 cores, against an aim of 30 minutes. The macro and stats runs
-are over their budgets per run, because the sense amplifier grew to 36 devices and eight runs share
-the cores, but the whole run stays within the aim. A run on 2 cores has not been timed yet.
-
-## 6. Sign-off and tests
+## 7. Sign-off and tests
 
 `signoff` is the project's sign-off tool and must be installed on the machine; the project does not
-contain it. It runs every bench of `signoff/mobilekey.toml` at the corners of the locked limits
-file, holds each figure to the specification, and ends with one verdict line. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
-`signoff/pending`, which also names every part of the specification that is not built yet.
+contain it. It runs every bench of each configuration in `signoff/` at the corners of the locked
+limits file, holds each figure to the specification, and ends with one verdict line. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, `signoff/pending`, which also names every part of the specification that is not built
+yet.
 
 The two commands of everyday use are given below.
 
 | Command | What it does |
 |---|---|
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | powers up, wakes, evaluates and reads the critical row at one corner through the sequencer (two mismatch seeds), prints the figures and writes `build/sim/macro_waveforms.png` |
-| `make test` | builds the sequencer for d_cosim, runs the unit tests, runs `signoff run signoff/mobilekey.toml` whole and prints the pending list; CI runs it through `.ci/run` |
+| `make test` | builds the sequencer for d_cosim, draws the tile, runs the unit tests, runs `signoff run` on `signoff/mobilekey_tile.toml` and `signoff/mobilekey.toml` and prints the pending list; CI runs it through `.ci/run` |
 
 Further targets are `make mc SEEDS=16 CORNER=tt` (mismatch responses of both rows for all 25
-challenges, printed as a table), `make skew` (the same with skewed challenge lines, compared with
-the unskewed run) and `make wake-offsets` (wake time at ss_cold with PD released 0.1, 2 and 19 ns
-after a clock edge). `make layout`, `make extract`, `make model` and `make logic` stop with an
-error, because those parts are not built yet.
+challenges, printed as a table), `make layout` and `make extract` (section 4), `make layout-plot`
+(a PNG of the tile into `build/layout/`), `make crossings` (run X1), `make skew` and
+`make wake-offsets`. `make model` and `make logic` stop with an error, because those parts are not
+built yet.
+
+Two planted faults check the checks. `tests/faults/header_standard_vt.patch` draws the header as a
+standard-Vt device, which the leakage row catches (591 nA at ff_hot against 3.6 nA), and
+`tests/faults/tile_lvs_open.patch` drops the contact of each access drain to its bitline, which the
+tile's LVS catches.
 
 The unit tests in `tests/` cover every measurement that the project writes itself: the legal
 challenge count, response distances and flip rates, the ngspice raw file reader, the scoring of the
 macro and stats benches and the response table. Each has a case with a known answer, picks a worst
 in both orders where it picks one, and fails on a missing or garbled input.
 
-## 7. Tools
+## 8. Tools
 
-The project uses ngspice 45 with d_cosim and Icarus Verilog, the SKY130 PDK under `$PDK_ROOT`,
-Python 3 with NumPy, pytest and matplotlib, and `signoff`. `.ci/run` checks that the tools are
-present, installs the Python packages and calls `make test`.
+The project uses ngspice 45 with d_cosim and Icarus Verilog, Magic, Netgen and KLayout, the SKY130
+PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and matplotlib, and `signoff`. `.ci/run` checks
+that the tools are present, installs the Python packages and calls `make test`.

@@ -7,9 +7,10 @@ failures.md -- design failures met and their fixes
 # mobilekey design failures
 
 Each note gives the failure as it was seen, its cause and the fix that is now in the design or bench.
-The figures in these notes come from `signoff sim` runs of the schematic made on 2026-12-23 while
-the design was worked out, outside CI, at the corner and seed count that each note gives. The
-figures of the design as it stands are those of run S1 in the README.
+The figures in these notes come from `signoff sim` runs made on 2026-12-23 while
+the design was worked out, outside CI, at the corner and seed count that each note gives, and the
+later notes name their runs from the README's run table. The figures of the design as it stands
+are those of run S2 in the README.
 
 ## 1. Sequencer clocked twice per cycle in d_cosim
 
