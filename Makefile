@@ -31,11 +31,11 @@ $(COSIM)/mobilekey_macro_host.vvp: rtl/mobilekey_sequencer.sv benches/cosim/mobi
 # Process names map to the sign-off corner of that process
 corner_of = $(or $(filter $(1),tt),$(if $(filter ss sf,$(1)),$(1)_cold),$(if $(filter ff fs,$(1)),$(1)_hot),$(1))
 
-sim: rtl
+sim: rtl layout-views
 	signoff sim $(CONFIG) macro --corner $(call corner_of,$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP) -j 2 --out build/sim
 	$(PYTHON) -m mobilekey.plot_macro build/sim build/sim/macro_waveforms.png
 
-mc: rtl
+mc: rtl layout-views
 	signoff sim $(CONFIG) stats --corner $(call corner_of,$(CORNER)) --samples $(SEEDS) --out build/mc
 	$(PYTHON) -m mobilekey.mc_table build/mc
 

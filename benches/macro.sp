@@ -111,6 +111,15 @@ save v(xcore.xarray.xtile0.xcell10.q) v(xcore.xarray.xtile0.xcell10.qb) v(xcore.
 save v(xcore.xarray.xtile2.xcell10.q) v(xcore.xarray.xtile2.xcell10.qb) v(xcore.xarray.xtile2.xcell11.q) v(xcore.xarray.xtile2.xcell11.qb) v(xcore.xarray.xtile3.xcell10.q) v(xcore.xarray.xtile3.xcell10.qb) v(xcore.xarray.xtile3.xcell11.q) v(xcore.xarray.xtile3.xcell11.qb)
 save v(xcore.xarray.xtile4.xcell10.q) v(xcore.xarray.xtile4.xcell10.qb) v(xcore.xarray.xtile4.xcell11.q) v(xcore.xarray.xtile4.xcell11.qb) v(xcore.xarray.xtile5.xcell10.q) v(xcore.xarray.xtile5.xcell10.qb) v(xcore.xarray.xtile5.xcell11.q) v(xcore.xarray.xtile5.xcell11.qb)
 save v(xcore.xarray.xtile6.xcell10.q) v(xcore.xarray.xtile6.xcell10.qb) v(xcore.xarray.xtile6.xcell11.q) v(xcore.xarray.xtile6.xcell11.qb) v(xcore.xarray.xtile7.xcell10.q) v(xcore.xarray.xtile7.xcell10.qb) v(xcore.xarray.xtile7.xcell11.q) v(xcore.xarray.xtile7.xcell11.qb)
+* The extracted tile names its cell nodes xcellRC_q, so both forms are saved
+save v(xcore.xarray.xtile0.xcell00_q) v(xcore.xarray.xtile0.xcell00_qb) v(xcore.xarray.xtile0.xcell01_q) v(xcore.xarray.xtile0.xcell01_qb) v(xcore.xarray.xtile1.xcell00_q) v(xcore.xarray.xtile1.xcell00_qb) v(xcore.xarray.xtile1.xcell01_q) v(xcore.xarray.xtile1.xcell01_qb)
+save v(xcore.xarray.xtile2.xcell00_q) v(xcore.xarray.xtile2.xcell00_qb) v(xcore.xarray.xtile2.xcell01_q) v(xcore.xarray.xtile2.xcell01_qb) v(xcore.xarray.xtile3.xcell00_q) v(xcore.xarray.xtile3.xcell00_qb) v(xcore.xarray.xtile3.xcell01_q) v(xcore.xarray.xtile3.xcell01_qb)
+save v(xcore.xarray.xtile4.xcell00_q) v(xcore.xarray.xtile4.xcell00_qb) v(xcore.xarray.xtile4.xcell01_q) v(xcore.xarray.xtile4.xcell01_qb) v(xcore.xarray.xtile5.xcell00_q) v(xcore.xarray.xtile5.xcell00_qb) v(xcore.xarray.xtile5.xcell01_q) v(xcore.xarray.xtile5.xcell01_qb)
+save v(xcore.xarray.xtile6.xcell00_q) v(xcore.xarray.xtile6.xcell00_qb) v(xcore.xarray.xtile6.xcell01_q) v(xcore.xarray.xtile6.xcell01_qb) v(xcore.xarray.xtile7.xcell00_q) v(xcore.xarray.xtile7.xcell00_qb) v(xcore.xarray.xtile7.xcell01_q) v(xcore.xarray.xtile7.xcell01_qb)
+save v(xcore.xarray.xtile0.xcell10_q) v(xcore.xarray.xtile0.xcell10_qb) v(xcore.xarray.xtile0.xcell11_q) v(xcore.xarray.xtile0.xcell11_qb) v(xcore.xarray.xtile1.xcell10_q) v(xcore.xarray.xtile1.xcell10_qb) v(xcore.xarray.xtile1.xcell11_q) v(xcore.xarray.xtile1.xcell11_qb)
+save v(xcore.xarray.xtile2.xcell10_q) v(xcore.xarray.xtile2.xcell10_qb) v(xcore.xarray.xtile2.xcell11_q) v(xcore.xarray.xtile2.xcell11_qb) v(xcore.xarray.xtile3.xcell10_q) v(xcore.xarray.xtile3.xcell10_qb) v(xcore.xarray.xtile3.xcell11_q) v(xcore.xarray.xtile3.xcell11_qb)
+save v(xcore.xarray.xtile4.xcell10_q) v(xcore.xarray.xtile4.xcell10_qb) v(xcore.xarray.xtile4.xcell11_q) v(xcore.xarray.xtile4.xcell11_qb) v(xcore.xarray.xtile5.xcell10_q) v(xcore.xarray.xtile5.xcell10_qb) v(xcore.xarray.xtile5.xcell11_q) v(xcore.xarray.xtile5.xcell11_qb)
+save v(xcore.xarray.xtile6.xcell10_q) v(xcore.xarray.xtile6.xcell10_qb) v(xcore.xarray.xtile6.xcell11_q) v(xcore.xarray.xtile6.xcell11_qb) v(xcore.xarray.xtile7.xcell10_q) v(xcore.xarray.xtile7.xcell10_qb) v(xcore.xarray.xtile7.xcell11_q) v(xcore.xarray.xtile7.xcell11_qb)
 option klu
 tran 0.5n 2560n 0 0.5n
 set filetype=binary

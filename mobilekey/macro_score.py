@@ -64,10 +64,15 @@ def read_events(path):
     return events
 
 
-def cell_nodes(column, row=0):
+def cell_nodes(column, row=0, waves=None):
+    """Q and QB of a full cell; the extracted tile names them xcellRC_q instead of xcellRC.q."""
     tile, side = divmod(column, 2)
     base = f"v(xcore.xarray.xtile{tile}.xcell{row}{side}"
-    return base + ".q)", base + ".qb)"
+    schematic = (base + ".q)", base + ".qb)")
+    extracted = (base + "_q)", base + "_qb)")
+    if waves is not None and schematic[0] not in waves and extracted[0] in waves:
+        return extracted
+    return schematic
 
 
 def branches(challenge):
@@ -90,7 +95,7 @@ def settled_bits(waves, when, row=0):
     bits = 0
     settled = 0
     for column in range(COLUMNS):
-        q_name, qb_name = cell_nodes(column, row)
+        q_name, qb_name = cell_nodes(column, row, waves)
         difference = value_at(time, waves[q_name], when) - value_at(time, waves[qb_name], when)
         if difference > 0:
             bits |= 1 << column

@@ -37,12 +37,12 @@ def plot(run, output, stop_ns=700.0):
     axes[1].plot(time[span], waves["v(sae)"][span], label="SAE")
     axes[1].set_ylabel("control (V)")
     for column in (0, 1):
-        q_name, qb_name = cell_nodes(column)
+        q_name, qb_name = cell_nodes(column, waves=waves)
         axes[2].plot(time[span], waves[q_name][span], label=f"Q{column}")
         axes[2].plot(time[span], waves[qb_name][span], "--", label=f"QB{column}")
     axes[2].set_ylabel("row 0 cells (V)")
     for column in (0, 1):
-        q_name, qb_name = cell_nodes(column, row=1)
+        q_name, qb_name = cell_nodes(column, row=1, waves=waves)
         axes[3].plot(time[span], waves[q_name][span], label=f"Q{column}")
         axes[3].plot(time[span], waves[qb_name][span], "--", label=f"QB{column}")
     axes[3].set_ylabel("row 1 cells (V)")

@@ -314,3 +314,14 @@ def test_events_read_back(tmp_path):
     assert events[1] == ("eval", pytest.approx(250e-9), 1, 0x69, 0xBEEF)
     assert events[2] == ("read", pytest.approx(290e-9), 0, 0x1234)
     assert events[3][0] == "power_down"
+
+
+def test_cell_nodes_follow_the_extracted_tile():
+    assert cell_nodes(7, row=1) == ("v(xcore.xarray.xtile3.xcell11.q)", "v(xcore.xarray.xtile3.xcell11.qb)")
+    assert cell_nodes(6, row=0, waves={"v(xcore.xarray.xtile3.xcell01_q)": None}) == ("v(xcore.xarray.xtile3.xcell00.q)",
+                                                                "v(xcore.xarray.xtile3.xcell00.qb)")
+    waves = {"v(xcore.xarray.xtile3.xcell11_q)": None, "v(xcore.xarray.xtile3.xcell11_qb)": None}
+    assert cell_nodes(7, row=1, waves=waves) == ("v(xcore.xarray.xtile3.xcell11_q)",
+                                                 "v(xcore.xarray.xtile3.xcell11_qb)")
+    waves = {"v(xcore.xarray.xtile3.xcell11.q)": None}
+    assert cell_nodes(7, row=1, waves=waves)[0] == "v(xcore.xarray.xtile3.xcell11.q)"
