@@ -114,8 +114,8 @@ every wordline low.
 Every figure below comes from transistor-level simulation. The 2 x 2 tile is simulated from its
 extracted layout in every bench that contains it (rows 0 and 1 of the macro, the disturb, reset and
 resolve benches). The other blocks are schematics with estimated wire loads and junction areas.
-The stats bench is built from schematic bitcells, as the specification sets its rows. Run S2 is
-the whole `signoff run` of both configurations by `.ci/run` on a clean clone, 2026-12-23, with
+The stats bench is built from schematic bitcells, as the specification sets its rows. Run S3 is
+the whole `signoff run` of both configurations by `.ci/run` on a clean clone of commit 27a0c51, 2026-12-23, with
 fixed seeds 1 and up. The other runs named here were made once outside CI on the same day with
 `signoff sim`, and are listed in the next table.
 
@@ -138,16 +138,16 @@ The table below gives each row with its limit and the worst value over its corne
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | reads agreeing with the settled cells and the last evaluation | at least 256 bits | tt, 2 | S2_FUNCTION_TT | extracted tile, S2 | met |
-| function | reads agreeing with the settled cells and the last evaluation | at least 256 bits | all five, 2 | S2_FUNCTION | extracted tile, S2 | S2_FUNCTION_STATUS |
-| read_disturb | cells flipped by a read | 0 | fs_hot at -40 and 85 C, 100 | S2_DISTURB | extracted tile, S2 | met |
-| flip_cold | flip rate, 1.62 V/-40 C against 1.8 V/27 C | at most 15 % | tt, 16 | S2_FLIP_COLD | schematic, S2 | met |
-| flip_hot | flip rate, 1.98 V/85 C against 1.8 V/27 C | at most 15 % | tt, 16 | S2_FLIP_HOT | schematic, S2 | met |
-| hd_inter | inter-instance Hamming distance | 45 to 55 % | tt, 16 | S2_HD_INTER | schematic, S2 | met |
-| hd_challenge (stretch) | distance between one cell's responses to different challenges | at least 30 % | tt, 16 | S2_HD_CHALLENGE | schematic, S2 | S2_HD_CHALLENGE_STATUS |
-| wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | S2_WAKE | extracted tile, S2 | met |
-| leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | S2_LEAKAGE | schematic, S2 | met |
-| energy | energy per response bit over wake, evaluation of 1111_1111 and one read with its capture cycle | at most 2 pJ | tt, 2 | S2_ENERGY | extracted tile, S2 | met |
+| function_tt | reads agreeing with the settled cells and the last evaluation | at least 256 bits | tt, 2 | 256 | extracted tile, S3 | met |
+| function | reads agreeing with the settled cells and the last evaluation | at least 256 bits | all five, 2 | 256 at every corner | extracted tile, S3 | met |
+| read_disturb | cells flipped by a read | 0 | fs_hot at -40 and 85 C, 100 | 0 (read margin at least 1401 mV) | extracted tile, S3 | met |
+| flip_cold | flip rate, 1.62 V/-40 C against 1.8 V/27 C | at most 15 % | tt, 16 | 9.09 % | schematic, S3 | met |
+| flip_hot | flip rate, 1.98 V/85 C against 1.8 V/27 C | at most 15 % | tt, 16 | 10.02 % | schematic, S3 | met |
+| hd_inter | inter-instance Hamming distance | 45 to 55 % | tt, 16 | 49.98 % | schematic, S3 | met |
+| hd_challenge (stretch) | distance between one cell's responses to different challenges | at least 30 % | tt, 16 | 31.59 % | schematic, S3 | met, gates nothing |
+| wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | 179.9 ns | extracted tile, S3 | met |
+| leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | 3.65 nA | schematic, S3 | met |
+| energy | energy per response bit over wake, evaluation of 1111_1111 and one read with its capture cycle | at most 2 pJ | tt, 2 | 1.681 pJ | extracted tile, S3 | met |
 | model rows, goals | model flip rates, residual flip rate, discarded cells | | tt | not built | | pending |
 | logic and flow rows | bench checks, failures, reset unknowns, violations, slack | | | not built | | pending |
 
@@ -156,19 +156,33 @@ the next table.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
-| reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | S2_RESET | extracted tile, S2 | met |
-| reevaluation | bits that differ when the first challenge is evaluated again after a power-down from a powered state | 0 | all five, 2 | S2_REEVAL | extracted tile, S2 | S2_REEVAL_STATUS |
-| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | S2_RELEASE | extracted tile, S2 | S2_RELEASE_STATUS |
-| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | S2_ROW_HOLD | extracted tile, S2 | S2_ROW_HOLD_STATUS |
-| tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | S2_TILE_RESOLVE | extracted tile, S2 | met |
+| reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.0074 mV | extracted tile, S3 | met |
+| reevaluation | bits that differ when the first challenge is evaluated again after a power-down from a powered state | 0 | all five, 2 | 1 bit at sf_cold, 0 elsewhere | extracted tile, S3 | missed, pending |
+| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.598 V (ss_cold, sf_cold) | extracted tile, S3 | met |
+| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, S3 | met |
+| tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | 5.44 ns (ss_cold) | extracted tile, S3 | met |
 
-The per-corner figures of the macro bench are listed below (two seeds each, run S2).
+The per-corner figures of the macro bench are listed below (two seeds each, run S3).
 
-S2_CORNER_TABLE
+| Corner | Reads agreeing | Evaluation bits agreeing | Row 1 bits differing | Re-evaluation bits differing | Wake (ns) | Energy (pJ/bit) | Lowest VVDD in release (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 256 | 160 | 0 | 0 | 179.9 | 1.670 to 1.681 | 1.766 |
+| ss_cold | 256 | 160 | 0 | 0 | 179.9 | 1.293 to 1.304 | 1.598 |
+| ff_hot | 256 | 160 | 0 | 0 | 179.9 | 2.156 to 2.168 | 1.913 |
+| sf_cold | 256 | 160 | 0 | 1 | 179.9 | 1.261 to 1.262 | 1.598 |
+| fs_hot | 256 | 160 | 0 | 0 | 179.9 | 2.186 to 2.199 | 1.936 |
+
+The energy on the extracted tile is higher than on the schematic cells of run D6 (1.24 pJ per
+bit at tt), because the drawn tile adds about 200 fF of wiring, much of it on VVDD, VPU and the
+bitlines. At the fast corners it exceeds 2 pJ per bit, where the specification does not set the
+row. The re-evaluation after a power-down from a powered state differs in one bit at sf_cold,
+seed 1. The power-down lasts 60 ns with SLEEP high, so VVDD does not collapse, and the second
+evaluation decides under another supply transient than the first wake. The first macro met this
+row only in the same powered state, and it now stands on the pending list with its figure.
 
 The energy row is set at tt only. The energy of one evaluation of each challenge class and of one
 read, from the start of its reset cycle to the end of its capture cycle, is given in the next
-table for the first macro's evaluation (run D5) and the row rail (runs D6 and S2, tt). Each figure
+table for the first macro's evaluation (run D5) and the row rail (runs D6 and S3, tt). Each figure
 is VDD's alone. The sequencer's own energy is not in it.
 
 | Challenge class (pull-up, pull-down branches per side) | Clamped evaluation, D5 (pJ) | Row rail, D6 (pJ) |
@@ -263,15 +277,38 @@ was run and what came out, and doc/design_review.rst gives each finding with its
 | 2-core CI | one CI run pinned to 2 cores | not run yet, on the pending list |
 
 The crossings of run X1 are SS at 1.98 V and -40 C, FF at 1.62 V and 85 C, SF at 1.62 V and 85 C,
-FS at 1.98 V and -40 C, and passives high with FF and low with SS, each with every block bench and
-the disturb bench.
+FS at 1.98 V and -40 C, and passives high with FF (1.98 V, 85 C) and low with SS (1.62 V, -40 C),
+each with every block bench and the disturb bench. The worst figure of each block over tt and the
+six crossings is given in the next table, judged against the specification's row where one names
+the figure and otherwise against the block's own sizing target. The reset and disturb benches ran
+2 seeds and the others none.
+
+| Block bench | Result | Worst figure over the crossings |
+|---|---|---|
+| drivers | works | slowest edge 1.22 ns (SS, passives low), leakage of 16 drivers 0.98 nA |
+| header | works | droop 62 mV (FF, 1.62 V, 85 C) against its 50 mV target and the 70 mV release allowance, wake 27.6 ns, leakage 1.95 nA |
+| isolation | works | output at most 0.10 mV while isolated |
+| precharge | misses its target at two crossings | clamp level 9.0 mV (FF) and 9.6 mV (SF), both at 1.62 V and 85 C, against 8 mV |
+| sense_amp | works | no error at 100 mV, delay at most 1.61 ns |
+| disturb | works | no flip, read margin at least 1180 mV |
+| reset | works | reset_diff_mv at most 0.0102 mV |
+| resolve | works | no sense error |
 
 ## 6. Run times
 
 Each bench runs one ngspice thread a run. The table gives the measured wall time of a run in run
-S2, with all eight cores busy, beside the budget of the plan.
+S3, with all eight cores busy, beside the budget of the plan.
 
-S2_TIMES
+| Bench | Runs | Budget a run | Measured a run |
+|---|---|---|---|
+| macro (5 corners x 2 seeds) | 10 | 6 min | 10.8 min (11.8 at most) |
+| stats (16 seeds) | 16 | 3 min | 3.8 min (5.1 at most) |
+| disturb (100 seeds x 2 temperatures) | 200 | 12 s | 8 s (9 at most) |
+| tile sign-off, whole | 1 | | 8 s |
+
+The whole of `.ci/run` took 30.2 minutes on 8 cores, against an aim of 30 minutes. The macro
+run is over its budget, because the sequence grew from 2.19 to 2.56 us for the row 1 evaluation
+and the second wake, and the extracted tile adds nodes. A run on 2 cores has not been timed yet.
 
 ## 7. Sign-off and tests
 

@@ -10,7 +10,7 @@ Each note gives the failure as it was seen, its cause and the fix that is now in
 The figures in these notes come from `signoff sim` runs made on 2026-12-23 while
 the design was worked out, outside CI, at the corner and seed count that each note gives, and the
 later notes name their runs from the README's run table. The figures of the design as it stands
-are those of run S2 in the README.
+are those of run S3 in the README.
 
 ## 1. Sequencer clocked twice per cycle in d_cosim
 
