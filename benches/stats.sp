@@ -25,14 +25,18 @@ xpin_blb VVDD  BLB   VVDD  VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.
 .ends stats_sense_input
 
 * ------------------------------------------------------------------------------
-* Supplies and header
+* Supplies and headers
 * ------------------------------------------------------------------------------
+
+* Each row has the header, challenge drivers and control drivers of a macro
+* of its own, so every driver carries one macro's load
 
 VDD     vdd     0  {vsupply}
 VBENCH  vbench  0  {vsupply}
 VSLEEP  sleep_s 0  0
 XBSLEEP sleep_s 0 0 vbench vbench sleep  sky130_fd_sc_hd__buf_1
-XHEADER vdd vvdd sleep 0  mobilekey_header
+XHEADERA vdd vvdd  sleep 0  mobilekey_header
+XHEADERB vdd vvddb sleep 0  mobilekey_header
 
 * ------------------------------------------------------------------------------
 * Challenge and wordline drivers
@@ -46,14 +50,22 @@ XBLINE4 line4_s 0 0 vbench vbench line4 sky130_fd_sc_hd__buf_1
 XBLINE5 line5_s 0 0 vbench vbench line5 sky130_fd_sc_hd__buf_1
 XBLINE6 line6_s 0 0 vbench vbench line6 sky130_fd_sc_hd__buf_1
 XBLINE7 line7_s 0 0 vbench vbench line7 sky130_fd_sc_hd__buf_1
-XLINE0  line0 cpa0 open_cn0 vdd 0  mobilekey_challenge_driver
-XLINE1  line1 cpa1 open_cn1 vdd 0  mobilekey_challenge_driver
-XLINE2  line2 cpb0 open_cn2 vdd 0  mobilekey_challenge_driver
-XLINE3  line3 cpb1 open_cn3 vdd 0  mobilekey_challenge_driver
-XLINE4  line4 open_cp4 cna0 vdd 0  mobilekey_challenge_driver
-XLINE5  line5 open_cp5 cna1 vdd 0  mobilekey_challenge_driver
-XLINE6  line6 open_cp6 cnb0 vdd 0  mobilekey_challenge_driver
-XLINE7  line7 open_cp7 cnb1 vdd 0  mobilekey_challenge_driver
+XLINE0A  line0  cpa0        open_cn0    vdd 0  mobilekey_challenge_driver
+XLINE0B  line0  cpa0_b      open_cn0_b  vdd 0  mobilekey_challenge_driver
+XLINE1A  line1  cpa1        open_cn1    vdd 0  mobilekey_challenge_driver
+XLINE1B  line1  cpa1_b      open_cn1_b  vdd 0  mobilekey_challenge_driver
+XLINE2A  line2  cpb0        open_cn2    vdd 0  mobilekey_challenge_driver
+XLINE2B  line2  cpb0_b      open_cn2_b  vdd 0  mobilekey_challenge_driver
+XLINE3A  line3  cpb1        open_cn3    vdd 0  mobilekey_challenge_driver
+XLINE3B  line3  cpb1_b      open_cn3_b  vdd 0  mobilekey_challenge_driver
+XLINE4A  line4  open_cp4    cna0        vdd 0  mobilekey_challenge_driver
+XLINE4B  line4  open_cp4_b  cna0_b      vdd 0  mobilekey_challenge_driver
+XLINE5A  line5  open_cp5    cna1        vdd 0  mobilekey_challenge_driver
+XLINE5B  line5  open_cp5_b  cna1_b      vdd 0  mobilekey_challenge_driver
+XLINE6A  line6  open_cp6    cnb0        vdd 0  mobilekey_challenge_driver
+XLINE6B  line6  open_cp6_b  cnb0_b      vdd 0  mobilekey_challenge_driver
+XLINE7A  line7  open_cp7    cnb1        vdd 0  mobilekey_challenge_driver
+XLINE7B  line7  open_cp7_b  cnb1_b      vdd 0  mobilekey_challenge_driver
 XBSEL   sel_s 0 0 vbench vbench sel  sky130_fd_sc_hd__buf_1
 XWLA    sel wla vdd 0  mobilekey_wordline_driver
 XWLB    sel wlb vdd 0  mobilekey_wordline_driver
@@ -65,11 +77,14 @@ XWLB    sel wlb vdd 0  mobilekey_wordline_driver
 XBDIS   dis_s   0 0 vbench vbench dis_in   sky130_fd_sc_hd__buf_1
 XBPRE   pre_b_s 0 0 vbench vbench pre_b_in sky130_fd_sc_hd__buf_1
 XBRAIL  rail_s  0 0 vbench vbench rail_in  sky130_fd_sc_hd__buf_1
-XCTLDIS  dis_in   dis   vdd 0  mobilekey_control_driver
-XCTLPRE  pre_b_in pre_b vdd 0  mobilekey_control_driver
-XCTLRAIL rail_in  rail  vdd 0  mobilekey_control_driver
-XRAILA  sel rail vpua vdd vvdd 0  mobilekey_rail_driver
-XRAILB  sel rail vpub vdd vvdd 0  mobilekey_rail_driver
+XCTLDISA  dis_in   dis         vdd 0  mobilekey_control_driver
+XCTLPREA  pre_b_in dis   pre_b   vdd 0  mobilekey_precharge_driver
+XCTLRAILA rail_in  rail        vdd 0  mobilekey_control_driver
+XCTLDISB  dis_in   dis_b       vdd 0  mobilekey_control_driver
+XCTLPREB  pre_b_in dis_b pre_b_b vdd 0  mobilekey_precharge_driver
+XCTLRAILB rail_in  rail_b      vdd 0  mobilekey_control_driver
+XRAILA  sel rail   vpua vdd vvdd  0  mobilekey_rail_driver
+XRAILB  sel rail_b vpub vdd vvddb 0  mobilekey_rail_driver
 CWVPUA  vpua 0  20f
 CWVPUB  vpub 0  20f
 
@@ -215,104 +230,104 @@ CAWBLB15  blba15    0  5f
 * Row B
 * ------------------------------------------------------------------------------
 
-XBCELL0  blb0  blbb0  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL1  blb1  blbb1  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL2  blb2  blbb2  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL3  blb3  blbb3  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL4  blb4  blbb4  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL5  blb5  blbb5  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL6  blb6  blbb6  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL7  blb7  blbb7  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL8  blb8  blbb8  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL9  blb9  blbb9  wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL10 blb10 blbb10 wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL11 blb11 blbb11 wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL12 blb12 blbb12 wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL13 blb13 blbb13 wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL14 blb14 blbb14 wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBCELL15 blb15 blbb15 wlb vpub cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XBLOAD0  blb0  blbb0  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD1  blb1  blbb1  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD2  blb2  blbb2  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD3  blb3  blbb3  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD4  blb4  blbb4  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD5  blb5  blbb5  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD6  blb6  blbb6  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD7  blb7  blbb7  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD8  blb8  blbb8  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD9  blb9  blbb9  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD10 blb10 blbb10 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD11 blb11 blbb11 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD12 blb12 blbb12 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD13 blb13 blbb13 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD14 blb14 blbb14 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBLOAD15 blb15 blbb15 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XBPRE0   blb0  blbb0  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE1   blb1  blbb1  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE2   blb2  blbb2  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE3   blb3  blbb3  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE4   blb4  blbb4  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE5   blb5  blbb5  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE6   blb6  blbb6  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE7   blb7  blbb7  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE8   blb8  blbb8  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE9   blb9  blbb9  pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE10  blb10 blbb10 pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE11  blb11 blbb11 pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE12  blb12 blbb12 pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE13  blb13 blbb13 pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE14  blb14 blbb14 pre_b dis rail vvdd 0  mobilekey_precharge
-XBPRE15  blb15 blbb15 pre_b dis rail vvdd 0  mobilekey_precharge
+XBCELL0  blb0  blbb0  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL1  blb1  blbb1  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL2  blb2  blbb2  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL3  blb3  blbb3  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL4  blb4  blbb4  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL5  blb5  blbb5  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL6  blb6  blbb6  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL7  blb7  blbb7  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL8  blb8  blbb8  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL9  blb9  blbb9  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL10 blb10 blbb10 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL11 blb11 blbb11 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL12 blb12 blbb12 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL13 blb13 blbb13 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL14 blb14 blbb14 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBCELL15 blb15 blbb15 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
+XBLOAD0  blb0  blbb0  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD1  blb1  blbb1  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD2  blb2  blbb2  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD3  blb3  blbb3  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD4  blb4  blbb4  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD5  blb5  blbb5  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD6  blb6  blbb6  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD7  blb7  blbb7  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD8  blb8  blbb8  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD9  blb9  blbb9  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD10 blb10 blbb10 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD11 blb11 blbb11 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD12 blb12 blbb12 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD13 blb13 blbb13 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD14 blb14 blbb14 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBLOAD15 blb15 blbb15 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
+XBPRE0   blb0  blbb0  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE1   blb1  blbb1  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE2   blb2  blbb2  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE3   blb3  blbb3  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE4   blb4  blbb4  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE5   blb5  blbb5  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE6   blb6  blbb6  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE7   blb7  blbb7  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE8   blb8  blbb8  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE9   blb9  blbb9  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE10  blb10 blbb10 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE11  blb11 blbb11 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE12  blb12 blbb12 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE13  blb13 blbb13 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE14  blb14 blbb14 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
+XBPRE15  blb15 blbb15 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
 * sense amplifier inputs
-XBSENSE0   blb0   blbb0   vvdd 0  stats_sense_input
-XBSENSE1   blb1   blbb1   vvdd 0  stats_sense_input
-XBSENSE2   blb2   blbb2   vvdd 0  stats_sense_input
-XBSENSE3   blb3   blbb3   vvdd 0  stats_sense_input
-XBSENSE4   blb4   blbb4   vvdd 0  stats_sense_input
-XBSENSE5   blb5   blbb5   vvdd 0  stats_sense_input
-XBSENSE6   blb6   blbb6   vvdd 0  stats_sense_input
-XBSENSE7   blb7   blbb7   vvdd 0  stats_sense_input
-XBSENSE8   blb8   blbb8   vvdd 0  stats_sense_input
-XBSENSE9   blb9   blbb9   vvdd 0  stats_sense_input
-XBSENSE10  blb10  blbb10  vvdd 0  stats_sense_input
-XBSENSE11  blb11  blbb11  vvdd 0  stats_sense_input
-XBSENSE12  blb12  blbb12  vvdd 0  stats_sense_input
-XBSENSE13  blb13  blbb13  vvdd 0  stats_sense_input
-XBSENSE14  blb14  blbb14  vvdd 0  stats_sense_input
-XBSENSE15  blb15  blbb15  vvdd 0  stats_sense_input
+XBSENSE0   blb0   blbb0   vvddb 0  stats_sense_input
+XBSENSE1   blb1   blbb1   vvddb 0  stats_sense_input
+XBSENSE2   blb2   blbb2   vvddb 0  stats_sense_input
+XBSENSE3   blb3   blbb3   vvddb 0  stats_sense_input
+XBSENSE4   blb4   blbb4   vvddb 0  stats_sense_input
+XBSENSE5   blb5   blbb5   vvddb 0  stats_sense_input
+XBSENSE6   blb6   blbb6   vvddb 0  stats_sense_input
+XBSENSE7   blb7   blbb7   vvddb 0  stats_sense_input
+XBSENSE8   blb8   blbb8   vvddb 0  stats_sense_input
+XBSENSE9   blb9   blbb9   vvddb 0  stats_sense_input
+XBSENSE10  blb10  blbb10  vvddb 0  stats_sense_input
+XBSENSE11  blb11  blbb11  vvddb 0  stats_sense_input
+XBSENSE12  blb12  blbb12  vvddb 0  stats_sense_input
+XBSENSE13  blb13  blbb13  vvddb 0  stats_sense_input
+XBSENSE14  blb14  blbb14  vvddb 0  stats_sense_input
+XBSENSE15  blb15  blbb15  vvddb 0  stats_sense_input
 
 * access devices of the unselected tile row, holding alternate states
-XBHOLDH0   blb0    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH0   blb0    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL0   blbb0   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH1   blbb1   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH1   blbb1   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL1   blb1    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH2   blb2    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH2   blb2    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL2   blbb2   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH3   blbb3   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH3   blbb3   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL3   blb3    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH4   blb4    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH4   blb4    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL4   blbb4   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH5   blbb5   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH5   blbb5   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL5   blb5    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH6   blb6    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH6   blb6    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL6   blbb6   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH7   blbb7   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH7   blbb7   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL7   blb7    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH8   blb8    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH8   blb8    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL8   blbb8   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH9   blbb9   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH9   blbb9   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL9   blb9    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH10  blb10   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH10  blb10   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL10  blbb10  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH11  blbb11  0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH11  blbb11  0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL11  blb11   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH12  blb12   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH12  blb12   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL12  blbb12  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH13  blbb13  0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH13  blbb13  0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL13  blb13   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH14  blb14   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH14  blb14   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL14  blbb14  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH15  blbb15  0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBHOLDH15  blbb15  0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBHOLDL15  blb15   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimate, 5 fF a bitline

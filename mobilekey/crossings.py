@@ -42,7 +42,8 @@ CHECKS = {
         ("wl_rise_ns", "max", 2.0), ("wl_fall_ns", "max", 2.0), ("wl_delay_ns", "max", 2.0),
         ("cn_rise_ns", "max", 2.0), ("cn_fall_ns", "max", 2.0),
         ("cp_rise_ns", "max", 2.0), ("cp_fall_ns", "max", 2.0),
-        ("drivers_leakage_na", "max", 60.0),
+        ("drivers_leakage_na", "max", 60.0), ("dis_fall_ns", "max", 1.0),
+        ("precharge_gap_ns", "min", 0.0),
     ],
     "header": [
         ("wake_ns", "max", 80.0), ("droop_mv", "max", 70.0), ("leakage_na", "max", 80.0),

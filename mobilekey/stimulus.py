@@ -36,12 +36,12 @@ PHASES = {
         ("challenge", 1, 0, 1, 0),
         ("challenge", 1, 0, 1, 0),
     ),
-    # wordline falls at the end of reset, the rail rises with the precharge,
-    # then an ordinary read
+    # wordline falls at the end of reset while DIS clamps the bitlines, DIS
+    # falls and the rail rises with the precharge, then an ordinary read
     "wordline": (
         ("reset",     1, 1, 1, 0),
         ("challenge", 1, 1, 1, 1),
-        ("challenge", 0, 0, 1, 1),
+        ("challenge", 0, 1, 1, 1),
         ("challenge", 0, 0, 0, 0),
         ("challenge", 1, 0, 1, 0),
     ),

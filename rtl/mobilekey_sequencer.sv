@@ -225,7 +225,8 @@ module mobilekey_sequencer (
                            || next_state == S_SETTLE);
             down_reg   <= next_state == S_DOWN;
             dis_reg    <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
-                           || next_state == S_SETTLE || next_state == S_RESET);
+                           || next_state == S_SETTLE || next_state == S_RESET
+                           || next_state == S_RELEASE);
             pre_b_reg  <= !((next_state == S_IDLE || next_state == S_CAPTURE));
             reset_rise   <= next_state == S_RESET;
             release_rise <= next_state == S_RELEASE;
@@ -251,9 +252,11 @@ module mobilekey_sequencer (
     end
 
     // Half-cycle events. At mid-reset the row rail falls and the challenge
-    // reaches the cells while DIS clamps the bitlines. At mid-release the rail
-    // rises, so the cells decide, and the bitlines are precharged for the read.
-    // The strobe fires at mid-cycle. RAIL comes straight from one flop, because
+    // reaches the cells while DIS clamps the bitlines. The wordline falls at the
+    // start of release while DIS still clamps them, so the nodes float from a
+    // level that no race between the two edges sets. At mid-release DIS falls,
+    // the rail rises, so the cells decide, and the bitlines are precharged for
+    // the read. The strobe fires at mid-cycle. RAIL comes straight from one flop, because
     // the rail driver of the selected row holds its state until RAIL falls and
     // a glitch would release the row early.
     always_ff @(negedge CLK or negedge RST_N) begin
@@ -275,7 +278,7 @@ module mobilekey_sequencer (
     assign SEL   = sel_reg;
     assign ISO   = iso_reg;
     assign PRE_B = pre_b_reg && !(release_rise && release_fall);
-    assign DIS   = dis_reg;
+    assign DIS   = dis_reg && !release_fall;
     assign RAIL  = rail_reg;
     assign BUSY  = !taking;
 

@@ -17,7 +17,8 @@ XHEADER  VDD VVDD SLEEP VSS  mobilekey_header
 * Control drivers
 * ------------------------------------------------------------------------------
 
-XCTLPRE   PRE_B PRE_B_D VDD VSS  mobilekey_control_driver
+* PRE_B is held off while DIS_D is high, so both may switch on one edge
+XCTLPRE   PRE_B DIS_D PRE_B_D VDD VSS  mobilekey_precharge_driver
 XCTLDIS   DIS   DIS_D   VDD VSS  mobilekey_control_driver
 XCTLSAE   SAE   SAE_D   VDD VSS  mobilekey_control_driver
 XCTLISO   ISO   ISO_D   VDD VSS  mobilekey_control_driver

@@ -6,9 +6,9 @@ Release of one column with unequal stored states on the other rows
 
 * Cell 0 of a column is reset and released on 01010101 and 11111111. The
 * other seven rows of the column all hold the same state, so their access
-* devices leak toward one bitline. The wordline falls at the end of reset,
-* the rail rises half a cycle later with the precharge, and an ordinary read
-* follows.
+* devices leak toward one bitline. The wordline falls at the end of reset
+* while DIS still clamps the bitlines, half a cycle later DIS falls, the
+* rail rises and the precharge starts, and an ordinary read follows.
 * The node and bitline differences are taken just before the rail rises,
 * first with the high nodes on BL and then on BLB. The part that follows
 * the stored data is half the change between the two runs.
@@ -31,6 +31,23 @@ VHIGHB   HIGH_BLB   0  {(1-side)*vdd}
 XTILE    BL BLB BL1 BLB1 WL0 0 VPU0 VVDD CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_tile
 XPRE     BL  BLB  PRE_B DIS RAIL VVDD 0                                        mobilekey_precharge
 XPRE1    BL1 BLB1 PRE_B DIS RAIL VVDD 0                                        mobilekey_precharge
+
+* precharge stages of the other 14 columns, so DIS, PRE_B and RAIL carry the
+* macro's load
+XPREL2   BLL2   BLBL2  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL3   BLL3   BLBL3  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL4   BLL4   BLBL4  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL5   BLL5   BLBL5  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL6   BLL6   BLBL6  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL7   BLL7   BLBL7  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL8   BLL8   BLBL8  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL9   BLL9   BLBL9  PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL10  BLL10  BLBL10 PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL11  BLL11  BLBL11 PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL12  BLL12  BLBL12 PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL13  BLL13  BLBL13 PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL14  BLL14  BLBL14 PRE_B DIS RAIL VVDD 0  mobilekey_precharge
+XPREL15  BLL15  BLBL15 PRE_B DIS RAIL VVDD 0  mobilekey_precharge
 XSENSE   BL  BLB  SAE 0 SENSE_Q VVDD VDD_BENCH 0                             mobilekey_sense_amp
 CSENSEQ  SENSE_Q  0  5f
 
@@ -57,15 +74,15 @@ CWIREVPU  VPU0  0  20f
 * ------------------------------------------------------------------------------
 
 * PWL sources behind kit buffers on the bench supply; PRE_B, DIS, RAIL and
-* SAE pass the macro's control drivers
+* SAE pass the macro's control and precharge drivers
 VSEL      SEL_S 0 pwl(0.00n 0 10.00n 0 10.10n {1*vdd} 30.00n {1*vdd} 30.10n 0 50.00n 0 50.10n {1*vdd} 70.00n {1*vdd} 70.10n 0 110.00n 0 110.10n {1*vdd} 130.00n {1*vdd} 130.10n 0 150.00n 0 150.10n {1*vdd} 170.00n {1*vdd} 170.10n 0)
 XBSEL      SEL_S 0 0 VDD_BENCH VDD_BENCH SEL sky130_fd_sc_hd__buf_2
 
 VPRE_B    PRE_B_S 0 pwl(0.00n 0 10.00n 0 10.10n {1*vdd} 40.00n {1*vdd} 40.10n 0 50.00n 0 50.10n {1*vdd} 70.00n {1*vdd} 70.10n 0 110.00n 0 110.10n {1*vdd} 140.00n {1*vdd} 140.10n 0 150.00n 0 150.10n {1*vdd} 170.00n {1*vdd} 170.10n 0)
 XBPRE_B    PRE_B_S 0 0 VDD_BENCH VDD_BENCH PRE_B_IN sky130_fd_sc_hd__buf_1
-XCTLPRE_B  PRE_B_IN PRE_B VDD_BENCH 0  mobilekey_control_driver
+XCTLPRE_B  PRE_B_IN DIS PRE_B VDD_BENCH 0  mobilekey_precharge_driver
 
-VDIS      DIS_S 0 pwl(0.00n 0 10.00n 0 10.10n {1*vdd} 30.00n {1*vdd} 30.10n 0 110.00n 0 110.10n {1*vdd} 130.00n {1*vdd} 130.10n 0)
+VDIS      DIS_S 0 pwl(0.00n 0 10.00n 0 10.10n {1*vdd} 40.00n {1*vdd} 40.10n 0 110.00n 0 110.10n {1*vdd} 140.00n {1*vdd} 140.10n 0)
 XBDIS      DIS_S 0 0 VDD_BENCH VDD_BENCH DIS_IN sky130_fd_sc_hd__buf_1
 XCTLDIS    DIS_IN DIS VDD_BENCH 0  mobilekey_control_driver
 

@@ -44,10 +44,10 @@ mid-release of an evaluation of that row, when it holds it at VSS. An evaluation
 2. Reset, second half. The rail of the row falls to VSS and the challenge reaches the lines. No
    branch can conduct from VVDD, so the clamp carries no cell current and a skew between challenge
    lines cannot act.
-3. Release. The wordline falls while DIS still holds the bitlines, and the NMOS equalizer keeps BL
-   and BLB together while the rail is low. At mid-cycle the rail rises and the bitlines precharge.
-   The cell decides on its own node capacitance (about 5 fF), where the pull-up and pull-down
-   branches of the challenge act near the trip point.
+3. Release. The wordline falls while DIS still holds the bitlines, so the nodes float from a level
+   that the wordline edge alone sets. At mid-cycle DIS falls, the rail rises and the bitlines
+   precharge. The cell decides on its own node capacitance (about 5 fF), where the pull-up and
+   pull-down branches of the challenge act near the trip point.
 4. Read. The wordline rises on the precharged bitlines and the sense amplifiers fire at mid-cycle,
    as in any other read.
 
@@ -68,7 +68,8 @@ size beside the device. The table lists them.
 | mobilekey_wordline_driver | buffer for 32 access gates and the row wire |
 | mobilekey_challenge_driver | CN follows LINE, CP is its complement |
 | mobilekey_rail_driver | row rail switch, set by SEL and RAIL, held until RAIL falls |
-| mobilekey_control_driver | VDD buffer for each of PRE_B, DIS, SAE, ISO and RAIL |
+| mobilekey_control_driver | VDD buffer for each of DIS, SAE, ISO and RAIL |
+| mobilekey_precharge_driver | VDD buffer for PRE_B, held off while DIS is high, so the precharge never drives into the discharge clamp |
 
 The levels above, `mobilekey_array` and `mobilekey_core`, are included by the benches.
 
@@ -99,7 +100,7 @@ rail at VVDD throughout.
 |---|---|---|---|---|---|---|---|---|
 | reset | first | 1 | 1111_0000 | 1 | 1 | 0 | 0 | VVDD |
 | reset | second | 1 | challenge | 1 | 1 | 0 | 1 | VSS |
-| release | first | 0 | challenge | 0 | 1 | 0 | 1 | VSS, held |
+| release | first | 0 | challenge | 1 | 1 | 0 | 1 | VSS, held |
 | release | second | 0 | challenge | 0 | 0 | 0 | 0 | rises, the cells decide |
 | resolve (read) | first | 1 | challenge | 0 | 1 | 0 | 0 | VVDD |
 | resolve (read) | second | 1 | challenge | 0 | 1 | 1 | 0 | VVDD |
