@@ -13,8 +13,9 @@ The plan was reviewed before design work against the specification and the locke
 set of cases was raised later by reading the plan. Each finding below was worked into the design or the
 benches. The table gives the failing case, its severity, the fix and the run or test that covers it.
 Figures quoted in sections 2 and 3 come from the schematic of the first macro, in run S1 and the
-review runs of that design. Those of section 4 come from the runs named in the README, sections 3
-and 5.
+review runs of that design. Those of sections 4 and 5 come from the runs named in the README,
+sections 3 and 5. The review of section 5 was made by reading the specification, the changed plan
+and the SPICE files, with no simulation of its own.
 
 2. Findings of the first review
 -------------------------------
@@ -228,3 +229,79 @@ below. The runs named here are those of the README, section 4.
      - Resolve bench at 1.98 V and 85 C with the other rows holding one state on BL and then on
        BLB: at most 0.31 mV before the rail rises, 0.16 mV of it following the stored data (run
        D9).
+
+5. Findings on the release timing
+---------------------------------
+
+The release was changed after run S3, so that DIS holds the bitlines while the wordline falls and
+the precharge is interlocked with DIS (failure notes 21 and 22). The change was reviewed before its
+sign-off run by working the cases below through the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The precharge of 16 columns starts while the cells decide, so VVDD and VPU dip on both sides
+       of every cell, and the dip follows the timing of DIS against RAIL.
+     - moderate
+     - None yet. The interlock delays the precharge by the NOR and output stage only.
+     - Macro bench ``vvdd_release_min_v``, which takes the dip: 1.763 V at tt and 1.596 V at
+       sf_cold (runs D12 and D10), about 40 mV and 25 mV below the supply, not the 100 to 150 mV
+       that the review estimated. The macro with DIS and PRE_B moved by 5 and 50 ps against RAIL
+       is not run, and stands on the pending list.
+   * - 22
+     - The stats bench fed both rows from one header and one set of challenge and control drivers,
+       so every driver carried two macros' load, and the reset and resolve benches loaded DIS,
+       PRE_B and RAIL with two precharge stages instead of sixteen.
+     - moderate
+     - Each stats row has its own header, challenge, control and precharge drivers. The reset and
+       resolve benches carry the precharge stages of the other 14 columns.
+     - Stats bench in run S4 and the reset and resolve benches as built. The edge times of DIS_D
+       and PRE_B_D were not compared between the macro and the stats bench in a run.
+   * - 23
+     - DIS formed as dis_reg OR (release in its first half) has two inputs that change in opposite
+       directions on the release edge, which can glitch after synthesis.
+     - minor
+     - dis_reg now stays set through release and DIS = dis_reg AND NOT release_fall, so one input
+       changes at each edge.
+     - The macro bench in run S4. A gate-level simulation of the synthesised sequencer is not run,
+       and stands on the pending list.
+   * - 24
+     - With the bitlines clamped, the floating nodes near -85 mV recover through the off access
+       devices during the first half of release, a few mV per ns at ff_hot.
+     - minor
+     - None. The drift is common to both nodes.
+     - The hot flip rate of the stats bench, which contains it (run S4).
+   * - 25
+     - The precharge driver had no bench of its own.
+     - minor
+     - The drivers bench drives DIS and PRE_B on one edge into the 16 precharge stages of the
+       macro.
+     - ``precharge_gap_ns`` at least 0.09 ns at tt and at four crossings (run X2), checked by
+       ``make crossings``.
+   * - 26
+     - The NOR threshold against the discharge nfet threshold at the crossings.
+     - none
+     - None.
+     - As 25.
+   * - 27
+     - Power-down leakage of the new driver on VDD.
+     - none
+     - None. Two series hvt devices are off in power-down.
+     - Leakage bench 3.61 nA at ff_hot (run D12).
+   * - 28
+     - Wake, settle, idle, capture, a READ after idle and reset after capture.
+     - none
+     - None. PRE_B still rises first through its own input.
+     - Macro bench in run S4, wake 179.9 ns.
+   * - 29
+     - With the bitlines clamped while the rail is low, the NMOS equalizer on RAIL never acts.
+     - none
+     - Kept as load. The resolve figures of run D9 no longer describe the macro.
+     - Resolve bench as built.

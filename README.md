@@ -115,10 +115,11 @@ every wordline low.
 Every figure below comes from transistor-level simulation. The 2 x 2 tile is simulated from its
 extracted layout in every bench that contains it (rows 0 and 1 of the macro, the disturb, reset and
 resolve benches). The other blocks are schematics with estimated wire loads and junction areas.
-The stats bench is built from schematic bitcells, as the specification sets its rows. Run S3 is
-the whole `signoff run` of both configurations by `.ci/run` on a clean clone of commit 27a0c51, 2026-12-23, with
-fixed seeds 1 and up. The other runs named here were made once outside CI on the same day with
-`signoff sim`, and are listed in the next table.
+The stats bench is built from schematic bitcells, as the specification sets its rows. Run S4 is
+the whole `signoff run` of both configurations by `.ci/run` on a clean clone of commit a5e816b,
+2026-12-23, with fixed seeds 1 and up. Run S3 is the same on commit 27a0c51, before the release
+timing was changed (failure notes 21 to 23). The other runs named here were made once outside CI on
+the same day with `signoff sim`, and are listed in the next table.
 
 | Run | Bench and design | Corner, seeds |
 |---|---|---|
@@ -131,24 +132,30 @@ fixed seeds 1 and up. The other runs named here were made once outside CI on the
 | D7 | bitline load bench | tt |
 | D8 | reset bench, row rail, states held 2 us | tt, ss_cold, ff_hot, and tt at -40 C, 2 each |
 | D9 | resolve bench, row rail, unequal column loads | tt at 1.98 V and 85 C |
-| M1 | stats, final design | tt, 32 |
+| M1 | stats, as D3 | tt, 32 |
 | X1 | block benches and disturb at the crossings (`make crossings`) | six crossings and tt |
 | L1 | `signoff run signoff/mobilekey_tile.toml` | tt, ss_cold, ff_hot |
+| D10 | macro, DIS held through the first half of release | sf_cold and tt, 2 |
+| D11 | stats, as D10, both rows on one set of drivers | tt, 16 |
+| D12 | stats, macro and leakage, as D11 with the precharge interlocked with DIS | tt (leakage ff_hot), 16 and 2 |
+| X2 | drivers bench with the precharge driver | tt and four crossings |
+| N1 | macro, as S4 with a relative tolerance of 1e-4 | ss_cold, sf_cold, 2 |
+| M2 | stats, as S4 | tt, 32 |
 
 The table below gives each row with its limit and the worst value over its corners and seeds.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | reads agreeing with the settled cells and the last evaluation | at least 256 bits | tt, 2 | 256 | extracted tile, S3 | met |
-| function | reads agreeing with the settled cells and the last evaluation | at least 256 bits | all five, 2 | 256 at every corner | extracted tile, S3 | met |
-| read_disturb | cells flipped by a read | 0 | fs_hot at -40 and 85 C, 100 | 0 (read margin at least 1401 mV) | extracted tile, S3 | met |
-| flip_cold | flip rate, 1.62 V/-40 C against 1.8 V/27 C | at most 15 % | tt, 16 | 9.09 % | schematic, S3 | met |
-| flip_hot | flip rate, 1.98 V/85 C against 1.8 V/27 C | at most 15 % | tt, 16 | 10.02 % | schematic, S3 | met |
-| hd_inter | inter-instance Hamming distance | 45 to 55 % | tt, 16 | 49.98 % | schematic, S3 | met |
-| hd_challenge (stretch) | distance between one cell's responses to different challenges | at least 30 % | tt, 16 | 31.59 % | schematic, S3 | met, gates nothing |
-| wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | 179.9 ns | extracted tile, S3 | met |
-| leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | 3.65 nA | schematic, S3 | met |
-| energy | energy per response bit over wake, evaluation of 1111_1111 and one read with its capture cycle | at most 2 pJ | tt, 2 | 1.681 pJ | extracted tile, S3 | met |
+| function_tt | reads agreeing with the settled cells and the last evaluation | at least 256 bits | tt, 2 | 256 | extracted tile, S4 | met |
+| function | reads agreeing with the settled cells and the last evaluation | at least 256 bits | all five, 2 | 256 at every corner | extracted tile, S4 | met |
+| read_disturb | cells flipped by a read | 0 | fs_hot at -40 and 85 C, 100 | 0 (read margin at least 1401 mV) | extracted tile, S4 | met |
+| flip_cold | flip rate, 1.62 V/-40 C against 1.8 V/27 C | at most 15 % | tt, 16 | 7.72 % | schematic, S4 | met |
+| flip_hot | flip rate, 1.98 V/85 C against 1.8 V/27 C | at most 15 % | tt, 16 | 8.57 % | schematic, S4 | met |
+| hd_inter | inter-instance Hamming distance | 45 to 55 % | tt, 16 | 50.25 % | schematic, S4 | met |
+| hd_challenge (stretch) | distance between one cell's responses to different challenges | at least 30 % | tt, 16 | 31.69 % | schematic, S4 | met, gates nothing |
+| wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | 179.9 ns | extracted tile, S4 | met |
+| leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | 3.61 nA | schematic, S4 | met |
+| energy | energy per response bit over wake, evaluation of 1111_1111 and one read with its capture cycle | at most 2 pJ | tt, 2 | 1.668 pJ | extracted tile, S4 | met |
 | model rows, goals | model flip rates, residual flip rate, discarded cells | | tt | not built | | pending |
 | logic and flow rows | bench checks, failures, reset unknowns, violations, slack | | | not built | | pending |
 
@@ -157,29 +164,34 @@ the next table.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
-| reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.0074 mV | extracted tile, S3 | met |
-| reevaluation | bits that differ when the first challenge is evaluated again after a power-down from a powered state | 0 | all five, 2 | 1 bit at sf_cold, 0 elsewhere | extracted tile, S3 | missed, pending |
-| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.598 V (ss_cold, sf_cold) | extracted tile, S3 | met |
-| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, S3 | met |
-| tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | 5.44 ns (ss_cold) | extracted tile, S3 | met |
+| reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.0076 mV | extracted tile, S4 | met |
+| reevaluation | bits that differ when the first challenge is evaluated again after a power-down from a powered state | 0 | all five, 2 | 1 bit at ss_cold and at sf_cold, seed 1, 0 elsewhere | extracted tile, S4 | missed after three attempts, pending |
+| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.596 V (ss_cold) | extracted tile, S4 | met |
+| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, S4 | met |
+| tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | 5.44 ns (ss_cold) | extracted tile, S4 | met |
 
-The per-corner figures of the macro bench are listed below (two seeds each, run S3).
+The per-corner figures of the macro bench are listed below (two seeds each, run S4).
 
 | Corner | Reads agreeing | Evaluation bits agreeing | Row 1 bits differing | Re-evaluation bits differing | Wake (ns) | Energy (pJ/bit) | Lowest VVDD in release (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 256 | 160 | 0 | 0 | 179.9 | 1.670 to 1.681 | 1.766 |
-| ss_cold | 256 | 160 | 0 | 0 | 179.9 | 1.293 to 1.304 | 1.598 |
-| ff_hot | 256 | 160 | 0 | 0 | 179.9 | 2.156 to 2.168 | 1.913 |
-| sf_cold | 256 | 160 | 0 | 1 | 179.9 | 1.261 to 1.262 | 1.598 |
-| fs_hot | 256 | 160 | 0 | 0 | 179.9 | 2.186 to 2.199 | 1.936 |
+| tt | 256 | 160 | 0 | 0 | 179.9 | 1.662 to 1.668 | 1.763 |
+| ss_cold | 256 | 160 | 0 | 1 and 0 | 179.9 | 1.293 to 1.294 | 1.596 |
+| ff_hot | 256 | 160 | 0 | 0 | 179.9 | 2.148 to 2.149 | 1.908 |
+| sf_cold | 256 | 160 | 0 | 1 and 0 | 179.9 | 1.251 | 1.596 |
+| fs_hot | 256 | 160 | 0 | 0 | 179.9 | 2.180 to 2.181 | 1.932 |
 
 The energy on the extracted tile is higher than on the schematic cells of run D6 (1.24 pJ per
 bit at tt), because the drawn tile adds about 200 fF of wiring, much of it on VVDD, VPU and the
 bitlines. At the fast corners it exceeds 2 pJ per bit, where the specification does not set the
-row. The re-evaluation after a power-down from a powered state differs in one bit at sf_cold,
-seed 1. The power-down lasts 60 ns with SLEEP high, so VVDD does not collapse, and the second
-evaluation decides under another supply transient than the first wake. The first macro met this
-row only in the same powered state, and it now stands on the pending list with its figure.
+row. The first challenge is evaluated again after a 60 ns power-down from a powered state, in
+which VVDD does not collapse. In run S3 one bit differed at sf_cold, seed 1, because the wordline
+and DIS fell on one edge and the overlap of the two edges set the level from which the nodes
+floated. DIS now holds the bitlines until mid-release (failure note 21), and the precharge is
+interlocked with DIS (note 22). In run S4 one bit still differs at ss_cold and at sf_cold, seed 1.
+The two evaluations float from levels within 0.1 mV, and the differing cell is one whose pull-up
+and pull-down mismatch cancel, which turns on far less than the kT/C noise of its nodes (note 23).
+After three recorded attempts the row stands on the pending list with this figure, and the
+sequencer's screening is the part that is to remove such cells.
 
 The energy row is set at tt only. The energy of one evaluation of each challenge class and of one
 read, from the start of its reset cycle to the end of its capture cycle, is given in the next
@@ -219,13 +231,21 @@ differ only in pull-down bits. The energy is one evaluation of both bench rows, 
 | D3 | row rail, wordline low (kept) | 9.09 % | 10.02 % | 49.98 % | 31.59 % | 15.4 | 92.5 % | 8.98 / 9.66 |
 | D4 | row rail, wordline low, slow rail (8 seeds) | 8.58 % | 11.91 % | 46.69 % | 32.84 % | 17.6 | 90.5 % | 8.86 / 9.59 |
 | M1 | as D3, 32 seeds (`make mc SEEDS=32`) | 8.74 % | 10.34 % | 49.46 % | 31.72 % | 15.7 | 92.2 % | 8.98 / 9.67 |
+| D11 | as D3, DIS held through the first half of release | 8.20 % | 8.83 % | 50.19 % | 31.86 % | 15.5 | 92.6 % | 10.07 / 10.75 |
+| D12 | as D11, precharge interlocked with DIS | 6.36 % | 8.59 % | 51.30 % | 31.51 % | 15.3 | 92.9 % | 8.92 / 9.60 |
+| S4 | as D12, each row on a macro's own header and drivers (final) | 7.72 % | 8.57 % | 50.25 % | 31.69 % | 15.2 | 93.0 % | 9.32 / 10.01 |
+| M2 | as S4, 32 seeds (`make mc SEEDS=32`) | 7.55 % | 8.16 % | 49.73 % | 31.16 % | 15.2 | 93.0 % | 9.32 / 10.00 |
 
 The first macro's evaluation misses flip_hot once the stats bitlines carry their real load. The
 release with the wordline low meets both flip rates with margin and the hd_challenge stretch row,
 at a quarter of the energy, so it is the evaluation of the macro. The release with the wordline
 high gives the lowest flip rates, but its decision is set by the pull-ups, as the design review
 expected. With either release the pull-down bits move fewer responses than the 15 % at which the
-review counts a gain, and that case stays on the pending list.
+review counts a gain, and that case stays on the pending list. Runs D11 to S4 change only the
+release timing and the bench's drivers. Holding DIS through the first half of release cost 1.1 pJ
+an evaluation until the precharge was interlocked with DIS, and the interlock also lowered
+flip_cold. In S4 each bench row has its own header and drivers, as a macro has, so the energy of
+the two rows includes a second header and set of drivers.
 
 The read margin of the disturb bench is the closest approach of the high and low cell nodes during
 a read. The disturb bench counts flipped cells only on cells that had settled before the read. The
@@ -276,6 +296,8 @@ was run and what came out, and doc/design_review.rst gives each finding with its
 | floating row picks up the other rows' data | D9, resolve bench, 1.98 V and 85 C, other rows all holding one state on BL, then on BLB | at most 0.31 mV before the rail rises, 0.16 mV following the stored data |
 | block benches at the crossings of the ranges | X1, `make crossings`, 1 seed | every block works at every crossing except the precharge clamp level, 9.0 and 9.6 mV against its 8 mV sizing target at FF and SF, 1.62 V, 85 C (listed) |
 | 2-core CI | one CI run pinned to 2 cores | not run yet, on the pending list |
+| precharge driving into the discharge clamp (third review) | X2, drivers bench, DIS and PRE_B on one edge into 16 precharge stages, tt and four crossings | the precharge starts 0.09 to 0.17 ns after DIS is below 25 % |
+| release edges moved against RAIL, gate-level DIS (third review) | not run | on the pending list |
 
 The crossings of run X1 are SS at 1.98 V and -40 C, FF at 1.62 V and 85 C, SF at 1.62 V and 85 C,
 FS at 1.98 V and -40 C, and passives high with FF (1.98 V, 85 C) and low with SS (1.62 V, -40 C),
@@ -295,21 +317,27 @@ the figure and otherwise against the block's own sizing target. The reset and di
 | reset | works | reset_diff_mv at most 0.0102 mV |
 | resolve | works | no sense error |
 
+Run X1 was made before the release timing was changed. Run X2 repeats only the drivers bench, with
+the precharge driver added, at tt and at FF 1.62 V 85 C, SS 1.98 V -40 C, FS 1.98 V -40 C and SF
+1.62 V 85 C: the precharge starts 0.09 to 0.17 ns after DIS has fallen below 25 %, and DIS falls in
+at most 0.20 ns. The other block benches have not been run again at the crossings.
+
 ## 6. Run times
 
 Each bench runs one ngspice thread a run. The table gives the measured wall time of a run in run
-S3, with all eight cores busy, beside the budget of the plan.
+S4, with all eight cores busy, beside the budget of the plan.
 
 | Bench | Runs | Budget a run | Measured a run |
 |---|---|---|---|
-| macro (5 corners x 2 seeds) | 10 | 6 min | 10.8 min (11.8 at most) |
-| stats (16 seeds) | 16 | 3 min | 3.8 min (5.1 at most) |
-| disturb (100 seeds x 2 temperatures) | 200 | 12 s | 8 s (9 at most) |
+| macro (5 corners x 2 seeds) | 10 | 6 min | 12.9 min (13.7 at most) |
+| stats (16 seeds) | 16 | 3 min | 5.8 min (6.4 at most) |
+| disturb (100 seeds x 2 temperatures) | 200 | 12 s | 10 s (13 at most) |
 | tile sign-off, whole | 1 | | 8 s |
 
-The whole of `.ci/run` took 30.2 minutes on 8 cores, against an aim of 30 minutes. The macro
-run is over its budget, because the sequence grew from 2.19 to 2.56 us for the row 1 evaluation
-and the second wake, and the extracted tile adds nodes. A run on 2 cores has not been timed yet.
+The whole of `.ci/run` took 35.9 minutes on 8 cores in run S4 (30.2 in run S3), against an aim of
+30 minutes. The macro run is over its budget, because the sequence grew from 2.19 to 2.56 us for
+the row 1 evaluation and the second wake, and the extracted tile adds nodes. The stats run grew
+when each bench row took its own header and drivers. A run on 2 cores has not been timed yet.
 
 ## 7. Sign-off and tests
 

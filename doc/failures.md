@@ -164,3 +164,41 @@ and BL1 lay at the outer edges. A cell that decides while it charges its bitline
 a difference in every cell of a column. The tile now has a row of dummy devices along its top and
 bottom edges and a VSS shield between the columns and outside each BL, which leaves 0.03 fF between
 BL and BLB and 0.01 fF between Q and QB in the extraction. The tile grew from 383 to 505 um2.
+
+## 21. Release edges in a race
+
+In run S3 the first challenge, evaluated again after a power-down from a powered state, differed in
+one bit at sf_cold, seed 1. The sequencer dropped the wordline and DIS on the same rising edge, and
+DIS_D fell about 0.15 ns ahead of the wordline. While the wordline was still high, the DIS edge
+pulled the bitlines and both cell nodes down together, so the level from which the nodes floated
+followed the overlap of the two edges. Between the two evaluations the overlap changed by about
+4 ps of event timing in the bench, and the common level of the nodes by 4.8 mV, which turned a cell
+whose pull-up and pull-down mismatch nearly cancel. DIS now stays high through the first half of
+release, so the wordline falls on clamped bitlines, and DIS falls at mid-release with the rail and
+the precharge. The floating levels of the two evaluations then agree within 0.2 mV, and so does
+the bit (run D10).
+
+## 22. Precharge into the discharge clamp
+
+Once DIS and PRE_B fell on one edge, the lighter PRE_B net switched first, and the precharge
+devices drove into discharge devices that were still on. The stats bench drew 1.1 pJ more per
+evaluation at tt (10.07 and 10.75 pJ against 8.98 and 9.66 pJ in run D3, run D11). PRE_B is now
+buffered by a precharge driver whose input stage is NOR(PRE_B, DIS_D), so the precharge starts only
+after the discharge gates have fallen. The drivers bench puts 0.09 to 0.17 ns between DIS_D below
+25 % and PRE_B_D below 75 % at tt and at four crossings (run X2), and the stats energy is back to
+8.92 and 9.60 pJ (run D12).
+
+## 23. Re-evaluation of a cell that cancels itself
+
+With the wordline falling on clamped bitlines and the precharge interlocked, run S4 still found one
+bit of 16 that differed on re-evaluation at ss_cold and at sf_cold, seed 1 (the mismatch draw
+changed with the netlist, so these are not the dies of run S3). At sf_cold the two evaluations
+float from node levels within 0.1 mV and follow each other within a few mV for 5 ns after the rail
+rises. Q leads by about 150 mV in both, and then in one of them the pull-down mismatch turns the
+cell over. A cell whose pull-up and pull-down mismatch cancel this closely turns on a fraction of
+the 0.8 mV kT/C noise of its 5 fF nodes, so in silicon its raw response is random and no reset can
+make it repeat. As a third attempt the macro bench was run at both corners with a relative
+tolerance of 1e-4 (run N1), to see whether the turn is numerical, but no run finished within the
+bench's 20 minutes. The reevaluation row stays on the pending list with its best figure. The
+sequencer's screening, which repeats an evaluation and flags every cell that changes, is the part
+that removes such cells.
