@@ -39,16 +39,20 @@ mc: rtl layout-views
 	signoff sim $(CONFIG) stats --corner $(call corner_of,$(CORNER)) --samples $(SEEDS) --out build/mc
 	$(PYTHON) -m mobilekey.mc_table build/mc
 
-# Side A pull-up lines 0.2 ns ahead of side B, then behind, against make mc
+# Side A pull-up lines 0.2 ns ahead of side B, then behind, against make mc.
+# Each skew runs in a copy of the sources under build/, so the committed
+# stimulus is never rewritten.
 skew: mc
 	for skew in 0.2 -0.2; do \
-	    $(PYTHON) -m mobilekey.stimulus $$skew > benches/stats_stimulus.inc && \
-	    signoff sim $(CONFIG) stats --corner $(call corner_of,$(CORNER)) --samples $(SEEDS) \
-	        --out build/skew_$$skew > build/skew_$$skew.log 2>&1 && \
-	    grep "^row" build/skew_$$skew.log || exit 1; \
+	    copy=build/skew_$$skew; rm -rf $$copy && mkdir -p $$copy/build && \
+	    cp -r benches spice signoff mobilekey $$copy/ && \
+	    ln -s $(CURDIR)/build/layout $$copy/build/layout && \
+	    $(PYTHON) -m mobilekey.stimulus $$skew > $$copy/benches/stats_stimulus.inc && \
+	    (cd $$copy && signoff sim $(CONFIG) stats --corner $(call corner_of,$(CORNER)) \
+	        --samples $(SEEDS) --out run) > $$copy.log 2>&1 && \
+	    grep "^row" $$copy.log || exit 1; \
 	done
-	$(PYTHON) -m mobilekey.stimulus > benches/stats_stimulus.inc
-	$(PYTHON) -m mobilekey.mc_table build/mc build/skew_0.2 build/skew_-0.2
+	$(PYTHON) -m mobilekey.mc_table build/mc build/skew_0.2/run build/skew_-0.2/run
 
 # PD released 0.1, 2 and 19 ns after a clock edge, at ss_cold
 wake-offsets:

@@ -39,7 +39,10 @@ The ten findings of the first review are listed in the table below.
        device on and every pull-up one off (LINE = 1111_0000).
      - Macro bench figure ``reevaluation_diff_bits`` (first challenge evaluated again at the end)
        and the reset bench figure ``reset_diff_mv`` at tt, ss_cold and ff_hot from both previous
-       states.
+       states. Since the power-down from a powered state was added, ``reevaluation_diff_bits`` is
+       1 bit at ss_cold and sf_cold, seed 1 (run S4, extracted tile), from a cell whose mismatch
+       cancels, while ``reset_diff_mv`` stays at most 0.0076 mV. The row is on the pending list.
+       See section 5 and the failure notes 21 to 23.
    * - 2
      - A registered PD synchronizer put VALID at 218 to 220 ns against the 200 ns wake limit.
      - serious
@@ -225,7 +228,9 @@ below. The runs named here are those of the README, section 4.
    * - 20
      - A floating unpowered row picks up the other rows' data at 85 C.
      - moderate
-     - An NMOS equalizer on RAIL holds BL and BLB together while the rail is low.
+     - An NMOS equalizer on RAIL holds BL and BLB together while the rail is low. Since the change
+       of section 5, DIS holds the bitlines for as long as the rail is low, and the equalizer is
+       only load.
      - Resolve bench at 1.98 V and 85 C with the other rows holding one state on BL and then on
        BLB: at most 0.31 mV before the rail rises, 0.16 mV of it following the stored data (run
        D9).
@@ -252,7 +257,7 @@ sign-off run by working the cases below through the specification and the change
      - moderate
      - None yet. The interlock delays the precharge by the NOR and output stage only.
      - Macro bench ``vvdd_release_min_v``, which takes the dip: 1.763 V at tt and 1.596 V at
-       sf_cold (runs D12 and D10), about 40 mV and 25 mV below the supply, not the 100 to 150 mV
+       sf_cold (runs D12 and D10, extracted tile), about 40 mV and 25 mV below the supply, not the 100 to 150 mV
        that the review estimated. The macro with DIS and PRE_B moved by 5 and 50 ps against RAIL
        is not run, and stands on the pending list.
    * - 22
@@ -283,7 +288,7 @@ sign-off run by working the cases below through the specification and the change
      - minor
      - The drivers bench drives DIS and PRE_B on one edge into the 16 precharge stages of the
        macro.
-     - ``precharge_gap_ns`` at least 0.09 ns at tt and at four crossings (run X2), checked by
+     - ``precharge_gap_ns`` at least 0.09 ns at tt and at four crossings (run X2, schematic), checked by
        ``make crossings``.
    * - 26
      - The NOR threshold against the discharge nfet threshold at the crossings.
@@ -294,12 +299,12 @@ sign-off run by working the cases below through the specification and the change
      - Power-down leakage of the new driver on VDD.
      - none
      - None. Two series hvt devices are off in power-down.
-     - Leakage bench 3.61 nA at ff_hot (run D12).
+     - Leakage bench 3.61 nA at ff_hot (run D12, schematic).
    * - 28
      - Wake, settle, idle, capture, a READ after idle and reset after capture.
      - none
      - None. PRE_B still rises first through its own input.
-     - Macro bench in run S4, wake 179.9 ns.
+     - Macro bench in run S4 on the extracted tile, wake 179.9 ns.
    * - 29
      - With the bitlines clamped while the rail is low, the NMOS equalizer on RAIL never acts.
      - none

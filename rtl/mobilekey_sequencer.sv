@@ -256,9 +256,9 @@ module mobilekey_sequencer (
     // start of release while DIS still clamps them, so the nodes float from a
     // level that no race between the two edges sets. At mid-release DIS falls,
     // the rail rises, so the cells decide, and the bitlines are precharged for
-    // the read. The strobe fires at mid-cycle. RAIL comes straight from one flop, because
-    // the rail driver of the selected row holds its state until RAIL falls and
-    // a glitch would release the row early.
+    // the read. The strobe fires at mid-cycle. RAIL comes straight from one
+    // flop, because the rail driver of the selected row holds its state until
+    // RAIL falls and a glitch would release the row early.
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             reset_fall   <= 1'b0;

@@ -317,8 +317,8 @@ the figure and otherwise against the block's own sizing target. The reset and di
 | reset | works | reset_diff_mv at most 0.0102 mV |
 | resolve | works | no sense error |
 
-Run X1 was made before the release timing was changed. Run X2 repeats only the drivers bench, with
-the precharge driver added, at tt and at FF 1.62 V 85 C, SS 1.98 V -40 C, FS 1.98 V -40 C and SF
+Run X1 was made before the release timing was changed. Run X2 repeats only the drivers bench
+(schematic), with the precharge driver added, at tt and at FF 1.62 V 85 C, SS 1.98 V -40 C, FS 1.98 V -40 C and SF
 1.62 V 85 C: the precharge starts 0.09 to 0.17 ns after DIS has fallen below 25 %, and DIS falls in
 at most 0.20 ns. The other block benches have not been run again at the crossings.
 

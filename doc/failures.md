@@ -176,22 +176,22 @@ followed the overlap of the two edges. Between the two evaluations the overlap c
 whose pull-up and pull-down mismatch nearly cancel. DIS now stays high through the first half of
 release, so the wordline falls on clamped bitlines, and DIS falls at mid-release with the rail and
 the precharge. The floating levels of the two evaluations then agree within 0.2 mV, and so does
-the bit (run D10).
+the bit (run D10, macro on the extracted tile).
 
 ## 22. Precharge into the discharge clamp
 
 Once DIS and PRE_B fell on one edge, the lighter PRE_B net switched first, and the precharge
 devices drove into discharge devices that were still on. The stats bench drew 1.1 pJ more per
-evaluation at tt (10.07 and 10.75 pJ against 8.98 and 9.66 pJ in run D3, run D11). PRE_B is now
+evaluation at tt (10.07 and 10.75 pJ against 8.98 and 9.66 pJ in run D3, run D11, schematic). PRE_B is now
 buffered by a precharge driver whose input stage is NOR(PRE_B, DIS_D), so the precharge starts only
 after the discharge gates have fallen. The drivers bench puts 0.09 to 0.17 ns between DIS_D below
-25 % and PRE_B_D below 75 % at tt and at four crossings (run X2), and the stats energy is back to
-8.92 and 9.60 pJ (run D12).
+25 % and PRE_B_D below 75 % at tt and at four crossings (run X2, schematic), and the stats energy
+is back to 8.92 and 9.60 pJ (run D12, schematic).
 
 ## 23. Re-evaluation of a cell that cancels itself
 
 With the wordline falling on clamped bitlines and the precharge interlocked, run S4 still found one
-bit of 16 that differed on re-evaluation at ss_cold and at sf_cold, seed 1 (the mismatch draw
+bit of 16 that differed on re-evaluation at ss_cold and at sf_cold, seed 1, on the extracted tile (the mismatch draw
 changed with the netlist, so these are not the dies of run S3). At sf_cold the two evaluations
 float from node levels within 0.1 mV and follow each other within a few mV for 5 ns after the rail
 rises. Q leads by about 150 mV in both, and then in one of them the pull-down mismatch turns the
