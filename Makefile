@@ -10,7 +10,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/mobilekey.toml
 COSIM   := build/cosim
 
-.PHONY: all rtl sim mc skew wake-offsets test unit signoff pending layout layout-views layout-plot extract model logic clean
+.PHONY: all rtl sim mc skew wake-offsets test unit signoff pending layout layout-views layout-plot extract model logic logic-reset logic-bench logic-compare clean
 
 all: rtl
 
@@ -84,9 +84,42 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-model logic:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Perturbation and noise runs of the cell and the response model at one corner,
+# then a PNG of its flip rates, against a stats run where STATS names its folder
+# (make model CORNER=tt STATS=build/mc)
+MODEL   := build/model
+STATS   ?=
+
+model:
+	signoff sim $(CONFIG) model --corner $(call corner_of,$(CORNER)) --out $(MODEL)
+	$(PYTHON) -m mobilekey.plot_model $(MODEL)/spec/model/$(call corner_of,$(CORNER)) \
+	    $(MODEL)/model_flip_$(call corner_of,$(CORNER)).png $(if $(STATS),--stats $(STATS))
+
+# ------------------------------------------------------------------------------
+# Sequencer logic
+# ------------------------------------------------------------------------------
+
+LOGIC := build/logic
+
+logic: logic-reset logic-bench flow
+
+logic-reset:
+	benches/logic/run_logic.sh reset $(LOGIC)
+
+logic-bench:
+	benches/logic/run_logic.sh bench $(LOGIC)
+
+# The last commit with the revision 2 sequencer, run against the present one
+# with SCRAMBLE tied to 0. It needs the project's git history.
+SEQUENCER_BASE ?= c07cbcb
+
+logic-compare:
+	benches/logic/run_logic.sh compare $(LOGIC) $(SEQUENCER_BASE)
+
+# The routed netlist of make flow, timed from its SPEF at the slow and fast corners
+.PHONY: logic-gates
+logic-gates:
+	benches/logic/run_gates.sh build/gates
 
 # ------------------------------------------------------------------------------
 # Tile layout
@@ -114,7 +147,7 @@ extract: layout-views
 	    echo "KLayout DRC of $(TILE_GDS): $$count violations"; test "$$count" -eq 0
 
 layout-plot: layout-views
-	$(PYTHON_EXE) layout/plot_tile.py $(TILE_GDS) build/layout/tile_layout.png
+	$(PYTHON_EXE) layout/plot_gds.py tile $(TILE_GDS) build/layout/tile_layout.png
 
 clean:
 	rm -rf build
@@ -127,3 +160,19 @@ clean:
 crossings:
 	mkdir -p build/crossings
 	$(PYTHON) -m mobilekey.crossings run build/crossings 2
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_GDS := build/flow/results/sky130hd/mobilekey_sequencer/base/6_final.gds
+
+.PHONY: flow flow-plot
+flow:
+	$(PYTHON) flow/run_flow.py
+
+$(FLOW_GDS): rtl/mobilekey_sequencer.sv flow/config.mk flow/constraint.sdc flow/run_flow.py
+	$(PYTHON) flow/run_flow.py
+
+flow-plot: $(FLOW_GDS)
+	$(PYTHON_EXE) layout/plot_gds.py routed $(FLOW_GDS) build/flow/sequencer_layout.png

@@ -14,8 +14,10 @@ set of cases was raised later by reading the plan. Each finding below was worked
 benches. The table gives the failing case, its severity, the fix and the run or test that covers it.
 Figures quoted in sections 2 and 3 come from the schematic of the first macro, in run S1 and the
 review runs of that design. Those of sections 4 and 5 come from the runs named in the README,
-sections 3 and 5. The review of section 5 was made by reading the specification, the changed plan
-and the SPICE files, with no simulation of its own.
+sections 3 and 5, and those of section 6 from the runs named in the README's run table. The review
+of section 5 was made by reading the specification, the changed plan and the SPICE files, with no
+simulation of its own. The review of section 6 read only the specification, the plan and the
+revised sequencer plan, and computed its LFSR and screening figures with scripts of its own.
 
 2. Findings of the first review
 -------------------------------
@@ -146,8 +148,9 @@ The four cases below were raised later. Each was checked against the built desig
      - moderate
      - Idle holds LINE at the last legal challenge (0101_0101 after reset), and settle applies a
        waiting START's challenge or that default.
-     - Sequencer. The late-START and long-idle READ cases are not simulated yet (pending, logic
-       bench).
+     - Logic bench (run LG2): a START that arrives late after wake, and a READ after a long idle
+       with LINE checked legal in every cycle while powered. The analog effect of a long idle on
+       the cells is not simulated at transistor level.
 
 4. Findings on the first macro and the row rail
 -----------------------------------------------
@@ -275,8 +278,11 @@ sign-off run by working the cases below through the specification and the change
      - minor
      - dis_reg now stays set through release and DIS = dis_reg AND NOT release_fall, so one input
        changes at each edge.
-     - The macro bench in run S4. A gate-level simulation of the synthesised sequencer is not run,
-       and stands on the pending list.
+     - The macro bench in run S4. The routed sequencer, simulated with SDF at the slow and fast
+       corners against the RTL (run G1), shows no pulse on DIS, PRE_B, SAE, SEL, RAIL, ISO or
+       SLEEP, but found 0.5 ns pulses on LINE at the start of reset, where the reset mask and the
+       new challenge met in one multiplexer (failure note 24). LINE is now formed glitch-free, and
+       the flow bench holds every control to no pulse (row control_glitches, run FL2).
    * - 24
      - With the bitlines clamped, the floating nodes near -85 mV recover through the off access
        devices during the first half of release, a few mV per ns at ff_hot.
@@ -310,3 +316,107 @@ sign-off run by working the cases below through the specification and the change
      - none
      - Kept as load. The resolve figures of run D9 no longer describe the macro.
      - Resolve bench as built.
+
+6. Findings on screening and the scrambler
+------------------------------------------
+
+Screening and a response scrambler were added to the sequencer as its third revision. The change
+was reviewed before it was built, from the specification, the plan and the revised sequencer plan
+alone. The reviewer worked the LFSR's maps exactly, and the screening figures from a Monte Carlo
+run of the plan's Gaussian decision model. The energy a step and the time points a cycle are the
+reviewer's estimates. The eleven findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The low 16 bits of the 32-bit LFSR loaded with {R, ~R} map two raw responses to one word at
+       130 of the 255 step counts (255 steps: 0x18F3 and 0x8000 both give 0xD141; 32 steps:
+       0x7FFF and 0x8000 both give 0x6100).
+     - serious
+     - RESPONSE is 32 bits wide. It carries the whole LFSR state after N steps, and every step is
+       invertible, so every raw response gives its own word. With the bypass the raw response is
+       in bits 15 to 0.
+     - Logic bench (run LG2): for every N from 1 to 255 the images of 0 and of the 16 unit
+       responses against the reference model, and rank 16. The two collisions above are known
+       answers.
+   * - 31
+     - Each scrambled bit is the XOR of 5 to 8 raw bits at 255 steps, so a raw error rate of 15 %
+       becomes 45 %. For up to 9 steps the output is a rotation with inversion of the response.
+     - moderate
+     - Keys are formed with SCRAMBLE = 0 and the UNSTABLE mask. The scrambler serves
+       challenge-response use, and the datasheet says so.
+     - Datasheet, section on screening and scrambling.
+   * - 32
+     - Repeats at one condition catch only the cells that noise turns, not those that supply and
+       temperature turn, which leaves 7 to 13 % of environmental flips.
+     - moderate
+     - Enrolment is defined as three screened evaluations, at nominal, cold and hot conditions,
+       and the host drops every cell flagged or differing in any of them.
+     - Model bench (run MD1, REPEATS = 15): enrolment at three conditions discards 30.0 % of the
+       cells and leaves 0.19 % residual flips, one screened START at 1.8 V and 27 C discards
+       18.2 % and leaves 3.23 %. Both are printed on every landing.
+   * - 33
+     - REPEATS and SCRAMBLE lengthen the wake and raise the energy of a sequence past the wake and
+       energy rows.
+     - moderate
+     - Both rows are measured with REPEATS = 0 and SCRAMBLE = 0, which the macro host ties. The
+       datasheet gives 4 cycles a repeat and 1 cycle a step.
+     - Logic bench (run LG2): VALID comes 3 + 4r + N cycles after a START and 1 + N after a READ.
+       A repeat runs the four cycles reset, release, resolve and capture, not the three that the
+       review assumed.
+   * - 34
+     - A START held for one cycle during wake is dropped, because BUSY is high in wake.
+     - moderate
+     - A START or READ that arrives during wake or settle, once PD has passed the synchronizer,
+       is held and run at the first cycle it can be, and a legal START seen in wake still runs
+       from settle. A pulse in the two synchronizer cycles is still ignored.
+     - Logic bench (run LG2), a START or READ in each cycle of wake and settle. ``make
+       logic-compare`` ran revision 2 against the new sequencer with commands held as levels,
+       400,000 cycles with 1,300 wakes, and found no difference on any output.
+   * - 35
+     - The plan loaded the LFSR from the last repeat, while RESPONSE is the first response.
+     - minor
+     - The LFSR is loaded from the first response. A READ returns the array's state, which equals
+       the raw RESPONSE where UNSTABLE is 0 and no power-down has followed.
+     - Logic bench (run LG2), with an array model that turns unstable cells between repeats.
+   * - 36
+     - A challenge register that resets to 0 would leave LINE at 0 in settle and idle, so no
+       branch conducts.
+     - moderate
+     - The challenge register resets to 0101_0101. LINE is 0 only in power-down and wake.
+     - Icarus reset test (LINE legal once settle is reached) and the logic bench's RST_N, wake and
+       READ with no START (run LG2).
+   * - 37
+     - The effect of an illegal START on RESPONSE, UNSTABLE, the LFSR and VALID was not defined.
+     - minor
+     - An illegal START sets ERROR and clears VALID. RESPONSE, UNSTABLE and the LFSR keep their
+       values, and no step runs.
+     - Logic bench (run LG2), an illegal START after RST_N and after a good evaluation, SCRAMBLE
+       0 and 10. The LFSR state is not visible at the ports, so the check is that no step runs.
+   * - 38
+     - 255 steps cost 255 clocked cycles of the sequencer, with VVDD held up.
+     - moderate
+     - None in the logic. The LFSR and its counter change only when enabled, and PD is taken once
+       the steps are done. The datasheet gives the sequencer's power from the flow.
+     - Flow (run FL2): 865 uW at 50 MHz with the inputs held and 1,880 uW at the tool's default
+       activity, so each step costs 17 to 38 pJ in the sequencer. The energy of a response with
+       real switching activity from the logic bench is not computed.
+   * - 39
+     - Repeats and steps in the transistor benches would cost far more CPU time than the budget.
+     - minor
+     - The full ranges are checked in the Verilator bench. The macro bench keeps REPEATS and
+       SCRAMBLE at 0.
+     - Logic bench (run LG2), REPEATS 0 to 15 and SCRAMBLE 0 to 255.
+   * - 40
+     - The plan's area estimate of about 60 gates for the scrambler is low.
+     - minor
+     - None. Area is reported, not bound.
+     - Flow (run FL2): 1,148 cells in a 24,605 um2 core at 40 % utilization, with the scrambler
+       and the command hold. The same flow gave 575 cells before them.

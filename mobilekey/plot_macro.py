@@ -54,7 +54,7 @@ def plot(run, output, stop_ns=700.0):
     for axis in axes:
         axis.legend(loc="upper right", fontsize=7, ncol=4)
         axis.grid(alpha=0.3)
-    axes[0].set_title(f"macro bench, schematic, {label} (grey: capture edges)")
+    axes[0].set_title(f"macro bench, rows 0 and 1 on the extracted tile, {label} (grey: capture edges)")
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

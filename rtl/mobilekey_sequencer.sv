@@ -13,8 +13,9 @@ module mobilekey_sequencer (
     input  logic [2:0]  ROW,
     input  logic [7:0]  CHALLENGE,
     input  logic [3:0]  REPEATS,
+    input  logic [7:0]  SCRAMBLE,
     input  logic [15:0] Q,
-    output logic [15:0] RESPONSE,
+    output logic [31:0] RESPONSE,
     output logic [15:0] UNSTABLE,
     output logic        VALID,
     output logic        ERROR,
@@ -43,7 +44,8 @@ module mobilekey_sequencer (
         S_RELEASE  = 4'd6,
         S_RESOLVE  = 4'd7,
         S_CAPTURE  = 4'd8,
-        S_READ     = 4'd9
+        S_READ     = 4'd9,
+        S_SCRAMBLE = 4'd10
     } state_t;
 
     // One pull-up and one pull-down branch per side
@@ -55,6 +57,9 @@ module mobilekey_sequencer (
     // Wake cycles after the synchronizer, the cycle that sees it included
     localparam logic [1:0] WAKE_WAIT = 2'd2;
 
+    // Galois feedback of x^32 + x^30 + x^26 + x^25 + 1, shifting right
+    localparam logic [31:0] SCRAMBLE_TAPS = 32'hA300_0000;
+
     state_t      state, next_state;
     logic [1:0]  pd_sync;
     logic [1:0]  wait_count;
@@ -63,6 +68,9 @@ module mobilekey_sequencer (
     logic [2:0]  row_reg;
     logic [7:0]  challenge_reg;
     logic [15:0] first_response;
+    logic [7:0]  scramble_steps;
+    logic [7:0]  steps_left;
+    logic [31:0] scramble_state;
 
     // ---------------------------------------------------------------------------
     // Challenge legality
@@ -78,7 +86,6 @@ module mobilekey_sequencer (
     endfunction
 
     logic start_legal, start_go, start_refused, read_go;
-    assign start_legal = legal(CHALLENGE);
 
     // ---------------------------------------------------------------------------
     // Power-down request synchronizer
@@ -94,19 +101,72 @@ module mobilekey_sequencer (
     assign pd_held = pd_sync[1];
 
     // ---------------------------------------------------------------------------
+    // Commands held through wake
+    // ---------------------------------------------------------------------------
+
+    // BUSY is high through wake and settle, so a START or READ pulse given
+    // there is kept here and run once the sequencer can take it. The first one
+    // is kept, START ahead of READ in the same cycle.
+    logic       held, held_start;
+    logic [2:0] held_row;
+    logic [7:0] held_challenge;
+    logic [3:0] held_repeats;
+    logic [7:0] held_scramble;
+    logic       waking, holding;
+
+    logic       command_start, command_read;
+    logic [2:0] command_row;
+    logic [7:0] command_challenge;
+    logic [3:0] command_repeats;
+    logic [7:0] command_scramble;
+
+    assign command_start     = held ? held_start : START;
+    assign command_read      = held ? !held_start : READ;
+    assign command_row       = held ? held_row : ROW;
+    assign command_challenge = held ? held_challenge : CHALLENGE;
+    assign command_repeats   = held ? held_repeats : REPEATS;
+    assign command_scramble  = held ? held_scramble : SCRAMBLE;
+    assign start_legal       = legal(command_challenge);
+
+    assign waking  = (state == S_DOWN && !pd_held) || state == S_WAKE || state == S_SETTLE;
+    assign holding = waking && !held && (START || READ) && !start_go;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            held           <= 1'b0;
+            held_start     <= 1'b0;
+            held_row       <= '0;
+            held_challenge <= '0;
+            held_repeats   <= '0;
+            held_scramble  <= '0;
+        end else if (holding) begin
+            held           <= 1'b1;
+            held_start     <= START;
+            held_row       <= ROW;
+            held_challenge <= CHALLENGE;
+            held_repeats   <= REPEATS;
+            held_scramble  <= SCRAMBLE;
+        end else if (start_go || start_refused || read_go || next_state == S_ENTRY) begin
+            held <= 1'b0;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
     // Next state
     // ---------------------------------------------------------------------------
 
     // A legal START already applied in settle goes on at once, so the first
     // response after a wake costs no idle cycle. Idle and capture precharge the
     // bitlines, so both take the next command.
-    logic taking, repeating;
+    logic taking, repeating, stepping;
     assign repeating     = state == S_CAPTURE && repeat_count != repeat_target;
-    assign taking        = (state == S_IDLE || state == S_CAPTURE && !repeating) && !pd_held;
-    assign start_go      = START && start_legal
-                           && (taking || state == S_SETTLE && challenge_reg == CHALLENGE);
-    assign start_refused = START && !start_legal && taking;
-    assign read_go       = READ && !START && taking;
+    assign stepping      = steps_left != '0;
+    assign taking        = (state == S_IDLE || state == S_CAPTURE && !repeating && !stepping)
+                           && !pd_held;
+    assign start_go      = command_start && start_legal
+                           && (taking || state == S_SETTLE && challenge_reg == command_challenge);
+    assign start_refused = command_start && !start_legal && taking;
+    assign read_go       = command_read && !command_start && taking;
 
     always_comb begin
         next_state = state;
@@ -120,6 +180,8 @@ module mobilekey_sequencer (
             end
             S_IDLE, S_CAPTURE: begin
                 if (repeating)                      next_state = S_RESET;
+                else if (steps_left > 8'd1)         next_state = S_SCRAMBLE;
+                else if (stepping)                  next_state = S_IDLE;
                 else if (pd_held && state == S_IDLE) next_state = S_ENTRY;
                 else if (start_go)                  next_state = S_RESET;
                 else if (read_go)                   next_state = S_READ;
@@ -129,6 +191,7 @@ module mobilekey_sequencer (
             S_RELEASE:  next_state = S_RESOLVE;
             S_RESOLVE:  next_state = S_CAPTURE;
             S_READ:     next_state = S_CAPTURE;
+            S_SCRAMBLE: if (steps_left == 8'd1) next_state = S_IDLE;
             default:    next_state = S_DOWN;
         endcase
     end
@@ -136,6 +199,14 @@ module mobilekey_sequencer (
     // ---------------------------------------------------------------------------
     // State and results
     // ---------------------------------------------------------------------------
+
+    logic        finishing;
+    logic [15:0] raw_response;
+    logic [31:0] scramble_next;
+
+    assign finishing     = state == S_RESOLVE && repeat_count == repeat_target || state == S_READ;
+    assign raw_response  = (state == S_RESOLVE && repeat_count != '0) ? first_response : Q;
+    assign scramble_next = {1'b0, scramble_state[31:1]} ^ (scramble_state[0] ? SCRAMBLE_TAPS : '0);
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -146,6 +217,9 @@ module mobilekey_sequencer (
             row_reg        <= '0;
             challenge_reg  <= DEFAULT_CHALLENGE;
             first_response <= '0;
+            scramble_steps <= '0;
+            steps_left     <= '0;
+            scramble_state <= '0;
             RESPONSE       <= '0;
             UNSTABLE       <= '0;
             VALID          <= 1'b0;
@@ -155,17 +229,19 @@ module mobilekey_sequencer (
 
             wait_count <= (state == S_WAKE) ? wait_count + 2'd1 : 2'd0;
 
-            // Settle uses the challenge of a START that is already waiting
-            if (state == S_WAKE && START && start_legal) challenge_reg <= CHALLENGE;
+            // Settle applies the challenge of a START that arrived in wake
+            if (holding && state != S_SETTLE && START && legal(CHALLENGE))
+                challenge_reg <= CHALLENGE;
 
             if (start_go) begin
-                row_reg       <= ROW;
-                challenge_reg <= CHALLENGE;
-                repeat_target <= REPEATS;
-                repeat_count  <= '0;
-                UNSTABLE      <= '0;
-                VALID         <= 1'b0;
-                ERROR         <= 1'b0;
+                row_reg        <= command_row;
+                challenge_reg  <= command_challenge;
+                repeat_target  <= command_repeats;
+                scramble_steps <= command_scramble;
+                repeat_count   <= '0;
+                UNSTABLE       <= '0;
+                VALID          <= 1'b0;
+                ERROR          <= 1'b0;
             end
 
             if (start_refused) begin
@@ -174,9 +250,10 @@ module mobilekey_sequencer (
             end
 
             if (read_go) begin
-                row_reg <= ROW;
-                VALID   <= 1'b0;
-                ERROR   <= 1'b0;
+                row_reg        <= command_row;
+                scramble_steps <= command_scramble;
+                VALID          <= 1'b0;
+                ERROR          <= 1'b0;
             end
 
             if (state == S_IDLE && pd_held) VALID <= 1'b0;
@@ -185,17 +262,30 @@ module mobilekey_sequencer (
             if (state == S_RESOLVE) begin
                 if (repeat_count == '0) first_response <= Q;
                 else                    UNSTABLE       <= UNSTABLE | (Q ^ first_response);
-                if (repeat_count == repeat_target) begin
-                    RESPONSE <= (repeat_count == '0) ? Q : first_response;
-                    VALID    <= 1'b1;
-                end
             end
 
             if (repeating) repeat_count <= repeat_count + 4'd1;
 
-            if (state == S_READ) begin
-                RESPONSE <= Q;
-                VALID    <= 1'b1;
+            // Raw result, or the scrambler loaded with the raw response and its
+            // complement, so its state is never zero
+            if (finishing) begin
+                if (scramble_steps == '0) begin
+                    RESPONSE <= {16'd0, raw_response};
+                    VALID    <= 1'b1;
+                end else begin
+                    scramble_state <= {raw_response, ~raw_response};
+                    steps_left     <= scramble_steps;
+                end
+            end
+
+            // Scrambler steps
+            if (stepping) begin
+                scramble_state <= scramble_next;
+                steps_left     <= steps_left - 8'd1;
+                if (steps_left == 8'd1) begin
+                    RESPONSE <= scramble_next;
+                    VALID    <= 1'b1;
+                end
             end
         end
     end
@@ -205,47 +295,59 @@ module mobilekey_sequencer (
     // ---------------------------------------------------------------------------
 
     logic       iso_reg, pre_b_reg, dis_reg, down_reg;
-    logic [7:0] line_reg, sel_reg;
-    logic       reset_rise, reset_fall, release_rise, release_fall, sense_rise, sense_fall;
+    logic [7:0] line_reg, line_next, line_settle, line_rise, line_fall, sel_reg;
+    logic       reset_rise, release_rise, release_fall, sense_rise, sense_fall;
     logic       rail_reg;
+
+    // Challenge applied in settle
+    assign line_settle = (holding && START && legal(CHALLENGE)) ? CHALLENGE : challenge_reg;
+
+    // Idle holds the last legal challenge so that no cell floats
+    always_comb begin
+        line_next = line_reg;
+        if (next_state == S_DOWN || next_state == S_WAKE)
+            line_next = '0;
+        else if (start_go)
+            line_next = command_challenge;
+        else if (next_state == S_SETTLE)
+            line_next = line_settle;
+        else if (next_state != S_ENTRY)
+            line_next = challenge_reg;
+    end
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            iso_reg    <= 1'b1;
-            pre_b_reg  <= 1'b1;
-            dis_reg    <= 1'b1;
-            down_reg   <= 1'b1;
-            line_reg   <= '0;
-            sel_reg    <= '0;
+            iso_reg      <= 1'b1;
+            pre_b_reg    <= 1'b1;
+            dis_reg      <= 1'b1;
+            down_reg     <= 1'b1;
+            line_reg     <= '0;
+            line_rise    <= '0;
+            sel_reg      <= '0;
             reset_rise   <= 1'b0;
             release_rise <= 1'b0;
             sense_rise   <= 1'b0;
         end else begin
-            iso_reg    <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
-                           || next_state == S_SETTLE);
-            down_reg   <= next_state == S_DOWN;
-            dis_reg    <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
-                           || next_state == S_SETTLE || next_state == S_RESET
-                           || next_state == S_RELEASE);
-            pre_b_reg  <= !((next_state == S_IDLE || next_state == S_CAPTURE));
+            iso_reg      <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
+                             || next_state == S_SETTLE);
+            down_reg     <= next_state == S_DOWN;
+            dis_reg      <= (next_state == S_DOWN || next_state == S_ENTRY || next_state == S_WAKE
+                             || next_state == S_SETTLE || next_state == S_RESET
+                             || next_state == S_RELEASE);
+            pre_b_reg    <= !(next_state == S_IDLE || next_state == S_CAPTURE
+                              || next_state == S_SCRAMBLE);
             reset_rise   <= next_state == S_RESET;
             release_rise <= next_state == S_RELEASE;
             sense_rise   <= (next_state == S_RESOLVE || next_state == S_READ);
 
-            // Idle holds the last legal challenge so that no cell floats
-            if ((next_state == S_DOWN || next_state == S_WAKE))
-                line_reg <= '0;
-            else if (start_go)
-                line_reg <= CHALLENGE;
-            else if (next_state == S_SETTLE)
-                line_reg <= (START && start_legal) ? CHALLENGE : challenge_reg;
-            else if (next_state != S_ENTRY)
-                line_reg <= challenge_reg;
+            // First half of the coming cycle, RESET_LINES in reset
+            line_reg  <= line_next;
+            line_rise <= ((next_state == S_RESET) ? RESET_LINES : line_next) ^ line_fall;
 
             // The wordline is low through release, so the cell decides on its own
             // nodes, and rises again for the read in resolve.
             if (next_state == S_RESET || next_state == S_RESOLVE || next_state == S_READ)
-                sel_reg <= 8'd1 << (start_go || read_go ? ROW : row_reg);
+                sel_reg <= 8'd1 << (start_go || read_go ? command_row : row_reg);
             else
                 sel_reg <= '0;
         end
@@ -256,24 +358,34 @@ module mobilekey_sequencer (
     // start of release while DIS still clamps them, so the nodes float from a
     // level that no race between the two edges sets. At mid-release DIS falls,
     // the rail rises, so the cells decide, and the bitlines are precharged for
-    // the read. The strobe fires at mid-cycle. RAIL comes straight from one
-    // flop, because the rail driver of the selected row holds its state until
-    // RAIL falls and a glitch would release the row early.
+    // the read. The strobe fires at mid-cycle.
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            reset_fall   <= 1'b0;
             release_fall <= 1'b0;
             sense_fall   <= 1'b0;
             rail_reg     <= 1'b0;
+            line_fall    <= '0;
         end else begin
-            reset_fall   <= reset_rise;
             release_fall <= release_rise;
             sense_fall   <= sense_rise;
             rail_reg     <= reset_rise;
+            line_fall    <= line_reg ^ line_rise;
         end
     end
 
-    assign LINE  = (reset_rise && !reset_fall) ? RESET_LINES : line_reg;
+    // No clock edge may change more than one input of the gates behind a
+    // control, because a race between two inputs can pulse the control after
+    // synthesis. SEL and ISO come straight from flops, and so does RAIL,
+    // because the rail driver of the selected row holds its state until RAIL
+    // falls and a glitch would release the row early. SAE and DIS take one flop
+    // of each edge. The two rising-edge flops of PRE_B never change at one
+    // edge, since release is never next to idle, capture or scramble.
+    //
+    // Each challenge line is the XOR of a rising-edge and a falling-edge flop,
+    // and each flop is loaded with its half's level XOR the other flop. A
+    // multiplexer between RESET_LINES and the challenge would let a pull-up
+    // line that rises at the reset edge pulse high ahead of its select.
+    assign LINE  = line_rise ^ line_fall;
     assign SAE   = sense_rise && sense_fall;
     assign SEL   = sel_reg;
     assign ISO   = iso_reg;

@@ -28,14 +28,15 @@ module mobilekey_macro_host (
     logic [2:0]  row = 3'd0;
     logic [7:0]  challenge = 8'b0101_0101;
     logic [3:0]  repeats = 4'd0;
-    logic [15:0] response, unstable;
+    logic [31:0] response;
+    logic [15:0] unstable;
     logic        valid, error, busy;
     logic        sleep, iso, pre_b, dis, sae, rail;
     logic [7:0]  line, sel;
 
     mobilekey_sequencer sequencer (
         .CLK(CLK), .RST_N(rst_n), .PD(pd), .START(start), .READ(read),
-        .ROW(row), .CHALLENGE(challenge), .REPEATS(repeats), .Q(Q),
+        .ROW(row), .CHALLENGE(challenge), .REPEATS(repeats), .SCRAMBLE(8'd0), .Q(Q),
         .RESPONSE(response), .UNSTABLE(unstable), .VALID(valid), .ERROR(error),
         .BUSY(busy), .SLEEP(sleep), .ISO(iso), .LINE(line), .SEL(sel),
         .PRE_B(pre_b), .DIS(dis), .SAE(sae), .RAIL(rail)
@@ -82,9 +83,9 @@ module mobilekey_macro_host (
 
     task automatic log_result(input string kind, input logic [2:0] which, input logic [7:0] value);
         if (kind == "eval")
-            $fdisplay(log_file, "eval %0.3f %0d %02h %04h", $realtime, which, value, response);
+            $fdisplay(log_file, "eval %0.3f %0d %02h %04h", $realtime, which, value, response[15:0]);
         else if (kind == "read")
-            $fdisplay(log_file, "read %0.3f %0d %04h", $realtime, which, response);
+            $fdisplay(log_file, "read %0.3f %0d %04h", $realtime, which, response[15:0]);
         else
             $fdisplay(log_file, "%s %0.3f", kind, $realtime);
         $fflush(log_file);

@@ -84,14 +84,23 @@ The sequencer ports are given in the table below.
 | START, ROW[2:0], CHALLENGE[7:0] | in | start one evaluation of a row |
 | READ | in | ordinary read of ROW, with no evaluation |
 | REPEATS[3:0] | in | extra evaluations for screening, 0 for none |
-| RESPONSE[15:0], VALID, ERROR, BUSY | out | result; ERROR for an illegal challenge, which is not evaluated |
+| SCRAMBLE[7:0] | in | scrambler steps applied to the response, 0 for the raw response |
+| RESPONSE[31:0], VALID, ERROR, BUSY | out | result; ERROR for an illegal challenge, which is not evaluated |
 | UNSTABLE[15:0] | out | cells whose repeated responses differed from the first |
 | SLEEP, ISO, LINE[7:0], SEL[7:0], PRE_B, DIS, SAE, RAIL | out | macro controls |
 
 A challenge is legal when both sides have the same number of pull-up branches and of pull-down
 branches, with at least one of each. Commands are taken while BUSY is low, which includes the
-capture cycle of the previous command. Idle holds the challenge lines at the last legal challenge
-(0101_0101 after reset), so that no cell floats.
+capture cycle of the previous command. A START or READ that arrives once PD has passed the
+synchronizer, during wake or settle, is held and runs as soon as the sequencer can take it. Any
+other command given while BUSY is high is ignored. Idle holds the challenge lines at the last legal
+challenge (0101_0101 after reset), so that no cell floats. An illegal START sets ERROR and clears
+VALID, while RESPONSE and UNSTABLE keep their values. PD is taken only from idle, so a power-down
+waits for the command in hand.
+
+REPEATS and SCRAMBLE are sampled with START, and SCRAMBLE also with READ. After RST_N the
+scrambler state and its step count are 0, RESPONSE, UNSTABLE, VALID and ERROR are 0, and the
+outputs hold the power-down state with SLEEP following PD.
 
 The phases of an evaluation are given in the next table, in 20 ns cycles. Other rows keep their
 rail at VVDD throughout.
@@ -110,9 +119,46 @@ A READ command runs the resolve and capture cycles alone. Wake takes two synchro
 two wait cycles with SLEEP released at once, then one settle cycle with the challenge applied and
 every wordline low.
 
+With REPEATS = r, a START evaluates the same row and challenge r more times, each time with its
+own reset, release, resolve and capture cycles. RESPONSE is the first response, and UNSTABLE
+flags every cell whose later responses differed from the first one at least once. UNSTABLE is
+cleared by each START and kept by a READ. A READ returns what the array holds, which is the last
+repeat's decision, so it equals the raw RESPONSE only where UNSTABLE is 0 and the macro has not
+been powered down since the evaluation.
+
+With SCRAMBLE = N above 0, the raw response R (the first one of a START) is loaded as {R, ~R} into
+a 32-bit Galois LFSR with the polynomial x^32 + x^30 + x^26 + x^25 + 1, so the state is never
+zero. The LFSR shifts right by one a cycle and XORs in A300_0000 whenever a 1 is shifted out.
+After N steps RESPONSE is the whole state. Every step can be undone, so two raw responses never
+give the same word. With SCRAMBLE = 0, RESPONSE[15:0] is the raw response and RESPONSE[31:16] is
+0, with the timing and controls of the unscrambled sequencer. A READ is scrambled in the same way,
+so a READ of a stable row returns the RESPONSE of its evaluation when both use the same SCRAMBLE.
+UNSTABLE always comes from the raw responses. During the steps the controls stay in their idle
+state and BUSY stays high.
+
+The latency from the edge that takes a command to the edge at which VALID rises is given below.
+
+| Command | Cycles to VALID |
+|---|---|
+| START with REPEATS = r and SCRAMBLE = N | 3 + 4r + N |
+| READ with SCRAMBLE = N | 1 + N |
+
+SCRAMBLE = 255 therefore adds 5.1 us at 50 MHz, and every step costs one clock cycle of sequencer
+power. The macro bench ties REPEATS and SCRAMBLE to 0, so the wake and energy rows are measured
+without them.
+
+Each bit of a scrambled word is the XOR of one or more raw bits (5 to 10 at SCRAMBLE = 255), so a
+raw bit that flips can turn over several bits of the word. Key generation therefore uses
+SCRAMBLE = 0 with the UNSTABLE mask, and the scrambler serves challenge-response use. Repeats at
+one condition do not catch the cells that flip with supply and temperature. Enrolment screens each
+challenge with three STARTs, at nominal, cold and hot conditions, and the host drops every cell
+that any of the three UNSTABLE masks flags or whose response differs between them.
+
 ## 3. Results
 
-Every figure below comes from transistor-level simulation. The 2 x 2 tile is simulated from its
+Every figure below comes from transistor-level simulation, except those of the response model
+(Python, from the model bench's transistor runs), the logic bench (RTL) and the flow (OpenROAD and
+the routed netlist). The datasheet, `doc/datasheet.md`, gathers them by function. The 2 x 2 tile is simulated from its
 extracted layout in every bench that contains it (rows 0 and 1 of the macro, the disturb, reset and
 resolve benches). The other blocks are schematics with estimated wire loads and junction areas.
 The stats bench is built from schematic bitcells, as the specification sets its rows. Run S4 is
@@ -141,6 +187,17 @@ the same day with `signoff sim`, and are listed in the next table.
 | X2 | drivers bench with the precharge driver | tt and four crossings |
 | N1 | macro, as S4 with a relative tolerance of 1e-4 | ss_cold, sf_cold, 2 |
 | M2 | stats, as S4 | tt, 32 |
+| LG2 | logic bench and Icarus reset test on the final sequencer, `signoff sim signoff/mobilekey.toml logic` | none |
+| FL1 | sequencer through the stock OpenROAD flow, `signoff sim signoff/mobilekey.toml flow` | slow and fast Liberty |
+| G1 | FL1's routed sequencer simulated with SDF in Icarus against the RTL (`make logic-gates`) | slow and fast Liberty |
+| FL2 | as FL1 with G1's check inside, on the final sequencer with LINE formed glitch-free | slow and fast Liberty |
+| C2 | the whole of `.ci/run` on a clean clone of commit c07cbcb, pinned to 2 cores | as S4 |
+| MD1 | model bench, `make model CORNER=tt STATS=build/mc` | tt |
+| MD2 | model bench, `make model CORNER=ff` | ff_hot process |
+| MD3 | model bench, `make model CORNER=ss` | ss_cold process |
+| MF | stats, as S4, `signoff sim signoff/mobilekey.toml stats --corner ff_hot --samples 16` | ff_hot process, 16 |
+| MS | stats, as MF at ss_cold | ss_cold process, 16 |
+| MP | model bench on a copy with the planted cell fault, before the enrolment figures were added | tt |
 
 The table below gives each row with its limit and the worst value over its corners and seeds.
 
@@ -156,17 +213,30 @@ The table below gives each row with its limit and the worst value over its corne
 | wake | power-down release to the first correct response | at most 200 ns | ss_cold, 2 | 179.9 ns | extracted tile, S4 | met |
 | leakage | power-down current of VDD, VVDD from 0 V | at most 200 nA | ff_hot | 3.61 nA | schematic, S4 | met |
 | energy | energy per response bit over wake, evaluation of 1111_1111 and one read with its capture cycle | at most 2 pJ | tt, 2 | 1.668 pJ | extracted tile, S4 | met |
-| model rows, goals | model flip rates, residual flip rate, discarded cells | | tt | not built | | pending |
-| logic and flow rows | bench checks, failures, reset unknowns, violations, slack | | | not built | | pending |
+| model_flip_cold (stretch) | model flip rate, 1.62 V/-40 C against 1.8 V/27 C | printed | tt | 5.42 % | model, MD1 | printed |
+| model_flip_hot (stretch) | model flip rate, 1.98 V/85 C against 1.8 V/27 C | printed | tt | 7.56 % | model, MD1 | printed |
+| goal model_error_cold_pp | model against stats bench, cold flip rate | at most 3 points | tt | 2.30 points (5.42 against 7.72 %) | model MD1, schematic S4 | met |
+| goal model_error_hot_pp | model against stats bench, hot flip rate | at most 3 points | tt | 1.01 points (7.56 against 8.57 %) | model MD1, schematic S4 | met |
+| residual_flip (stretch) | flip rate of kept cells at any condition, noise included, after enrolment at three conditions with REPEATS = 15 | at most 1 % | tt | 0.19 % (3.23 % when screened at 1.8 V and 27 C alone) | model, MD1 | met, gates nothing |
+| discarded (stretch) | cells discarded by that enrolment | at most 50 % | tt | 30.0 % (18.2 % at 1.8 V and 27 C alone) | model, MD1 | met, gates nothing |
+| logic_checks | comparisons of the Verilator bench against its reference model | at least 1000 | | 32,254,100 | RTL, LG2 | met |
+| logic_failures | comparisons that failed | 0 | | 0 | RTL, LG2 | met |
+| logic_reset | outputs unknown after reset in Icarus | 0 | | 0 | RTL, LG2 | met |
+| flow_violations | detailed-route DRC and antenna violations of the sequencer | 0 | | 0 | OpenROAD, FL2 | met |
+| flow_slack_slow | worst setup or hold slack, ss 1.60 V -40 C Liberty, 5 % derate | at least 0 ns | | 0.126 ns (hold) | OpenROAD, FL2 | met |
+| flow_slack_fast | worst setup or hold slack, ff 1.95 V -40 C Liberty, 5 % derate | at least 0 ns | | 0.219 ns (hold) | OpenROAD, FL2 | met |
+| control_glitches (own) | pulses under 2 ns on the analog controls of the routed sequencer with SDF | 0 | slow and fast Liberty | 0 (83 and 125 on LINE in run G1) | gate level, FL2 | met |
+| gate_agreement, gate_outputs (own) | samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | gate level, FL2 | met |
 
-The project adds four rows of its own to the macro configuration and one to the tile's, given in
-the next table.
+The project adds rows of its own to the macro configuration and one to the tile's, given in the
+next table and, for the sequencer's gate-level rows, in the table above.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source | Status |
 |---|---|---|---|---|---|---|
 | reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.0076 mV | extracted tile, S4 | met |
 | reevaluation | bits that differ when the first challenge is evaluated again after a power-down from a powered state | 0 | all five, 2 | 1 bit at ss_cold and at sf_cold, seed 1, 0 elsewhere | extracted tile, S4 | missed after three attempts, pending |
 | release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.596 V (ss_cold) | extracted tile, S4 | met |
+| model_offset | largest offset of the nominal cell over challenge classes and conditions, share of the mismatch spread of D | at most 10 % | tt | 0.00002 % | model, MD1 | met |
 | row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, S4 | met |
 | tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | 5.44 ns (ss_cold) | extracted tile, S4 | met |
 
@@ -295,9 +365,11 @@ was run and what came out, and doc/design_review.rst gives each finding with its
 | charging through the bitlines favours the pull-ups | D2 and D3, stats, tt, 16 seeds | pulldown_alike_pct 96.2 % (wordline high), 92.5 % (wordline low); listed miss |
 | floating row picks up the other rows' data | D9, resolve bench, 1.98 V and 85 C, other rows all holding one state on BL, then on BLB | at most 0.31 mV before the rail rises, 0.16 mV following the stored data |
 | block benches at the crossings of the ranges | X1, `make crossings`, 1 seed | every block works at every crossing except the precharge clamp level, 9.0 and 9.6 mV against its 8 mV sizing target at FF and SF, 1.62 V, 85 C (listed) |
-| 2-core CI | one CI run pinned to 2 cores | not run yet, on the pending list |
+| 2-core CI | C2, the whole of `.ci/run` pinned to 2 cores, commit c07cbcb | SIGNOFF OPEN as S5, in 125.8 min against the plan's 120 min; listed |
 | precharge driving into the discharge clamp (third review) | X2, drivers bench, DIS and PRE_B on one edge into 16 precharge stages, tt and four crossings | the precharge starts 0.09 to 0.17 ns after DIS is below 25 % |
-| release edges moved against RAIL, gate-level DIS (third review) | not run | on the pending list |
+| gate-level controls (third review) | G1 and FL2, routed sequencer with SDF against the RTL, slow and fast Liberty | G1 found 0.5 ns pulses on LINE at the start of reset (failure note 24); after the fix no pulse on any control (FL2) |
+| release edges moved against RAIL (third review) | not run | on the pending list |
+| screening at one condition (review of the scrambler) | MD1, model bench | 3.23 % residual flips with 18.2 % discarded; 0.19 % with 30.0 % when enrolled at three conditions |
 
 The crossings of run X1 are SS at 1.98 V and -40 C, FF at 1.62 V and 85 C, SF at 1.62 V and 85 C,
 FS at 1.98 V and -40 C, and passives high with FF (1.98 V, 85 C) and low with SS (1.62 V, -40 C),
@@ -333,11 +405,17 @@ S4, with all eight cores busy, beside the budget of the plan.
 | stats (16 seeds) | 16 | 3 min | 5.8 min (6.4 at most) |
 | disturb (100 seeds x 2 temperatures) | 200 | 12 s | 10 s (13 at most) |
 | tile sign-off, whole | 1 | | 8 s |
+| logic, Verilator bench and Icarus reset test (run LG2) | 1 | | 11 s |
+| flow, stock OpenROAD flow, timing and gate-level check (run FL2) | 1 | | 5.6 min |
+| model, perturbation and noise runs and the model (run MD1, all eight cores busy) | 1 | | 9.9 min |
 
 The whole of `.ci/run` took 35.9 minutes on 8 cores in run S4 (30.2 in run S3), against an aim of
 30 minutes. The macro run is over its budget, because the sequence grew from 2.19 to 2.56 us for
 the row 1 evaluation and the second wake, and the extracted tile adds nodes. The stats run grew
-when each bench row took its own header and drivers. A run on 2 cores has not been timed yet.
+when each bench row took its own header and drivers. The whole of `.ci/run` on commit c07cbcb, pinned to 2 cores, took 125.8 minutes (run C2), against
+the plan's 120. It held the tile, macro, stats, leakage, disturb and reset benches and two planted
+faults, but not yet the model, logic and flow benches with their two faults, which add about 30
+core-minutes.
 
 ## 7. Sign-off and tests
 
@@ -358,21 +436,34 @@ The two commands of everyday use are given below.
 Further targets are `make mc SEEDS=16 CORNER=tt` (mismatch responses of both rows for all 25
 challenges, printed as a table), `make layout` and `make extract` (section 4), `make layout-plot`
 (a PNG of the tile into `build/layout/`), `make crossings` (run X1), `make skew` and
-`make wake-offsets`. `make model` and `make logic` stop with an error, because those parts are not
-built yet.
+`make wake-offsets`. `make model CORNER=ff` runs the model bench at one process corner, prints its
+figures and plots the predicted flip rate of each challenge into `build/model/` (for ff,
+`model_flip_ff_hot.png`), against a stats run when one is given (`make model CORNER=tt
+STATS=build/mc`). `make logic` runs the Icarus reset test, the Verilator bench against its
+reference model and the stock OpenROAD flow of the sequencer (`make logic-reset`, `make
+logic-bench`, `make flow`). `make logic-gates` simulates the routed sequencer with SDF at the slow
+and fast corners against the RTL, `make flow-plot` draws the routed sequencer into
+`build/flow/sequencer_layout.png`, and `make logic-compare` runs the sequencer of commit c07cbcb
+against the present one with SCRAMBLE at 0 (it needs the git history, so CI does not run it).
 
-Two planted faults check the checks. `tests/faults/header_standard_vt.patch` draws the header as a
+Four planted faults check the checks. `tests/faults/header_standard_vt.patch` draws the header as a
 standard-Vt device, which the leakage row catches (591 nA at ff_hot against 3.6 nA), and
 `tests/faults/tile_lvs_open.patch` drops the contact of each access drain to its bitline, which the
-tile's LVS catches.
+tile's LVS catches. `tests/faults/pulldown_wide_device.patch` draws one pull-down inverter device
+of the cell at twice its width, which the model's offset row catches (85 % of the mismatch spread
+against 10 %) and which moves the model's flip rates (run MP). `tests/faults/unstable_last_repeat.patch`
+lets UNSTABLE keep only the last repeat's XOR, which the logic bench catches with 262,372 failed
+comparisons.
 
 The unit tests in `tests/` cover every measurement that the project writes itself: the legal
 challenge count, response distances and flip rates, the ngspice raw file reader, the scoring of the
-macro and stats benches and the response table. Each has a case with a known answer, picks a worst
+macro and stats benches, the response table and plots, and the response model with its kit and
+netlist readers. Each has a case with a known answer, picks a worst
 in both orders where it picks one, and fails on a missing or garbled input.
 
 ## 8. Tools
 
-The project uses ngspice 45 with d_cosim and Icarus Verilog, Magic, Netgen and KLayout, the SKY130
+The project uses ngspice 45 with d_cosim and Icarus Verilog, Verilator, Yosys and OpenROAD with
+the stock OpenROAD-flow-scripts under `$FLOW_HOME`, OpenSTA, Magic, Netgen and KLayout, the SKY130
 PDK under `$PDK_ROOT`, Python 3 with NumPy, pytest and matplotlib, and `signoff`. `.ci/run` checks
 that the tools are present, installs the Python packages and calls `make test`.

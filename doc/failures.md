@@ -202,3 +202,37 @@ tolerance of 1e-4 (run N1), to see whether the turn is numerical, but no run fin
 bench's 20 minutes. The reevaluation row stays on the pending list with its best figure. The
 sequencer's screening, which repeats an evaluation and flags every cell that changes, is the part
 that removes such cells.
+
+## 24. Reset mask and challenge in one multiplexer
+
+The routed sequencer, simulated with SDF against the RTL (run G1), gave pulses of 0.50 ns at the
+slow corner and 0.15 to 0.17 ns at the fast corner on LINE[3:0], about 2 ns after the edge that
+starts a reset. LINE was a multiplexer between the reset mask and the challenge register, and both
+its select and the register changed on that edge. The select passed one more gate, so a pull-up
+bit that rose with the new challenge reached the driver before the mask pulled it down, and turned
+a pull-up challenge device on while the clamp was coming up. The RTL comment's claim of one input
+per edge was wrong for LINE. Each LINE bit is now the XOR of one flop on each clock edge, so only
+one input of one gate moves at an edge, and the flow bench repeats the gate-level check on every
+landing (run FL2, no pulse and no difference from the RTL at either corner).
+
+## 25. Model sensitivities turned over by the time step
+
+The first model bench measured each perturbed cell with the stats bench's 0.5 ns step and a 2 mV
+threshold step, and predicted flip rates of 3.11 and 4.53 %, 4.6 and 4.0 points below the stats
+bench. With 0.5 ns steps the trapezoidal rule turned the sign of millivolt differences between
+cells during regeneration, because ngspice's step control watches node voltages and not those
+differences. A scratch run that drew known threshold shifts for 320 cells gave 7.81 and 8.75 %,
+so the cell's own mismatch explains the stats flips. The bench now places breakpoints every 20 ps
+from 0.4 to 5 ns after DIS falls and steps each device by 0.2 mV, which gives 5.42 and 7.56 % at tt
+(run MD1). A voltage source in series with a gate, tried before, made ngspice crawl, so the step is
+added to the kit's own threshold shift in a copy of the device's subcircuit. The same scratch run
+found 3 of 80 cells answering differently at cold with 20 ps steps than with the stats bench's
+0.5 ns step, which is listed.
+
+## 26. Sequencer energy above the macro's
+
+The routed sequencer draws 865 uW at 50 MHz with its inputs held (run FL2), about 17 pJ a cycle,
+because its 1,148 cells include 215 flops clocked every cycle. A wake, evaluation and read
+therefore costs about 12 pJ per bit in the sequencer against 1.668 pJ in the macro. The design has
+no clock gating, and the datasheet asks the SoC to stop CLK while the macro is idle or powered
+down.
