@@ -187,11 +187,12 @@ the same day with `signoff sim`, and are listed in the next table.
 | X2 | drivers bench with the precharge driver | tt and four crossings |
 | N1 | macro, as S4 with a relative tolerance of 1e-4 | ss_cold, sf_cold, 2 |
 | M2 | stats, as S4 | tt, 32 |
-| LG2 | logic bench and Icarus reset test on the final sequencer, `signoff sim signoff/mobilekey.toml logic` | none |
+| LG2 | logic bench and Icarus reset test on the final sequencer, `signoff sim signoff/mobilekey.toml logic` (32,254,099 checks in run F1) | none |
 | FL1 | sequencer through the stock OpenROAD flow, `signoff sim signoff/mobilekey.toml flow` | slow and fast Liberty |
 | G1 | FL1's routed sequencer simulated with SDF in Icarus against the RTL (`make logic-gates`) | slow and fast Liberty |
 | FL2 | as FL1 with G1's check inside, on the final sequencer with LINE formed glitch-free | slow and fast Liberty |
 | C2 | the whole of `.ci/run` on a clean clone of commit c07cbcb, pinned to 2 cores | as S4 |
+| F1 | the whole of `.ci/run` on a clean clone of commit 35c8c93, on 8 cores | as S4, and tt for the model |
 | MD1 | model bench, `make model CORNER=tt STATS=build/mc` | tt |
 | MD2 | model bench, `make model CORNER=ff` | ff_hot process |
 | MD3 | model bench, `make model CORNER=ss` | ss_cold process |
@@ -219,7 +220,7 @@ The table below gives each row with its limit and the worst value over its corne
 | goal model_error_hot_pp | model against stats bench, hot flip rate | at most 3 points | tt | 1.01 points (7.56 against 8.57 %) | model MD1, schematic S4 | met |
 | residual_flip (stretch) | flip rate of kept cells at any condition, noise included, after enrolment at three conditions with REPEATS = 15 | at most 1 % | tt | 0.19 % (3.23 % when screened at 1.8 V and 27 C alone) | model, MD1 | met, gates nothing |
 | discarded (stretch) | cells discarded by that enrolment | at most 50 % | tt | 30.0 % (18.2 % at 1.8 V and 27 C alone) | model, MD1 | met, gates nothing |
-| logic_checks | comparisons of the Verilator bench against its reference model | at least 1000 | | 32,254,100 | RTL, LG2 | met |
+| logic_checks | comparisons of the Verilator bench against its reference model | at least 1000 | | 32,254,099 | RTL, LG2 | met |
 | logic_failures | comparisons that failed | 0 | | 0 | RTL, LG2 | met |
 | logic_reset | outputs unknown after reset in Icarus | 0 | | 0 | RTL, LG2 | met |
 | flow_violations | detailed-route DRC and antenna violations of the sequencer | 0 | | 0 | OpenROAD, FL2 | met |
@@ -262,6 +263,13 @@ The two evaluations float from levels within 0.1 mV, and the differing cell is o
 and pull-down mismatch cancel, which turns on far less than the kT/C noise of its nodes (note 23).
 After three recorded attempts the row stands on the pending list with this figure, and the
 sequencer's screening is the part that is to remove such cells.
+
+The sequencer is not part of the energy row. Routed by the stock OpenROAD flow on sky130_fd_sc_hd
+(run FL2), it has 1,148 cells, 215 of them flops, in a core of 24,605 um2 at 40 % utilization, and
+draws 865 uW at 50 MHz with its inputs held (1,880 uW at the tool's default activity), about 17 pJ a
+cycle. A wake, evaluation and read of about 11 cycles therefore costs about 12 pJ per bit in the
+sequencer, beside the macro's 1.668 pJ, so the SoC should stop CLK while the macro is idle or
+powered down (failure note 26).
 
 The energy row is set at tt only. The energy of one evaluation of each challenge class and of one
 read, from the start of its reset cycle to the end of its capture cycle, is given in the next
@@ -412,7 +420,10 @@ S4, with all eight cores busy, beside the budget of the plan.
 The whole of `.ci/run` took 35.9 minutes on 8 cores in run S4 (30.2 in run S3), against an aim of
 30 minutes. The macro run is over its budget, because the sequence grew from 2.19 to 2.56 us for
 the row 1 evaluation and the second wake, and the extracted tile adds nodes. The stats run grew
-when each bench row took its own header and drivers. The whole of `.ci/run` on commit c07cbcb, pinned to 2 cores, took 125.8 minutes (run C2), against
+when each bench row took its own header and drivers. The whole of `.ci/run` on commit 35c8c93, with the model, logic and flow benches and all four
+planted faults, took 45.0 minutes on 8 cores (run F1), in which the benches took 36.5 and the
+faults 8.3 minutes. Its figures equal those of run S4 in every row that both hold. The whole of
+`.ci/run` on commit c07cbcb, pinned to 2 cores, took 125.8 minutes (run C2), against
 the plan's 120. It held the tile, macro, stats, leakage, disturb and reset benches and two planted
 faults, but not yet the model, logic and flow benches with their two faults, which add about 30
 core-minutes.

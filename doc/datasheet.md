@@ -137,8 +137,9 @@ UNSTABLE mask flags and whose responses agree between the three.
 ## 4. Electrical characteristics
 
 Every row of the specification and of the project is listed below with its limit, the corner and
-seeds it is judged at, the worst value, and the source of the figure. Runs S4 and S5 are CI runs
-of the whole sign-off on clean clones (commits a5e816b and ba7ac57, equal figures). The other runs
+seeds it is judged at, the worst value, and the source of the figure. Runs S4, S5 and F1 are CI
+runs of the whole sign-off on clean clones (commits a5e816b, ba7ac57 and 35c8c93), and they give
+equal figures in every row that they share. The other runs
 are named in the README's run table. The schematic source has estimated wire loads and junction
 areas, and the extracted tile is the drawn 2 x 2 tile with its capacitance.
 
@@ -158,7 +159,7 @@ areas, and the extracted tile is the drawn 2 x 2 tile with its capacitance.
 | Model against transistors, hot flip rate | within 3 points | tt | 1.01 points (7.56 against 8.57 %) | model and schematic, MD1 and S4 |
 | Residual flip rate after screening, noise included (stretch) | at most 1 % | tt | 0.19 %, enrolled at three conditions | model, MD1 |
 | Cells discarded by screening (stretch) | at most 50 % | tt | 30.0 % | model, MD1 |
-| Logic bench comparisons | at least 1000 | | 32,254,100 | RTL, LG2 |
+| Logic bench comparisons | at least 1000 | | 32,254,099 | RTL, LG2 |
 | Logic bench failures | 0 | | 0 | RTL, LG2 |
 | Outputs unknown after reset | 0 | | 0 | RTL, LG2 |
 | Routing violations of the sequencer | 0 | | 0 | OpenROAD, FL2 |
@@ -331,4 +332,4 @@ The rows below are not met, and stand on the project's pending list with their r
 | Re-evaluation of the first challenge (project row) | 1 bit of 16 at ss cold and sf cold, seed 1 (run S4) | The differing cell's pull-up and pull-down mismatch cancel, so it turns on a fraction of the kT/C noise of its 5 fF nodes. Three recorded attempts did not remove it, and screening is what discards such cells. |
 | Pull-down bits (design review) | 93.0 % of answers alike | The pull-down branches act only once the nodes pass the nfet threshold, so they move few decisions. |
 | Stats bench time step (listed) | 3 of 80 cells turned by the 0.5 ns step at 1.62 V and -40 C | The stats bench has not been rerun with a finer step, which would take several times its run time. |
-| CI wall time (listed) | 35.8 min on 8 cores (run S5) and 125.8 min on 2 cores (run C2) | The macro run takes 12.9 min against its 6 min budget. The aim is 30 min on 8 cores. |
+| CI wall time (listed) | 45.0 min on 8 cores (run F1) and 125.8 min on 2 cores (run C2, before the model, logic and flow benches) | The macro run takes 12.9 min against its 6 min budget. The aim is 30 min on 8 cores. |
