@@ -50,8 +50,11 @@ The ten findings of the first review are listed in the table below.
      - serious
      - SLEEP is PD gated by the power-down state, so release starts the header ramp at once. The two
        synchronizer cycles count inside the wake.
-     - Macro bench ``wake_ns`` at ss_cold (179.9 ns). The release offsets of 0.1, 2 and 19 ns
-       after a clock edge were run once (README, section 4).
+     - Macro bench ``wake_ns`` at ss_cold (179.9 ns, runs S4 and F1, extracted tile). The release
+       offsets of 0.1, 2 and 19 ns after a clock edge were run once (README, section 5). The logic
+       bench compares VALID with its reference model in every cycle from the release of PD,
+       with a START held from that release and START or READ given in each cycle of wake (run
+       LG2, RTL).
    * - 3
      - A bench bias current for the header driver cannot be cut in power-down.
      - serious
@@ -63,12 +66,17 @@ The ten findings of the first review are listed in the table below.
      - serious
      - Lumped column loads, KLU, saved nodes only, and a sequencer that takes a new command in the
        capture cycle.
-     - Run times of each bench are recorded in the README beside the budget.
+     - Run times of each bench are recorded in the README beside the budget, the model, logic and
+       flow benches included (runs MD1, LG2 and FL2). The macro run stays over its budget, which
+       the pending list carries.
    * - 5
      - Planted-fault reruns and a 2-core machine were not budgeted.
      - serious
      - Planted faults are aimed at one-run checks.
-     - Not built yet: the planted faults and the 2-core timing run are on the pending list.
+     - The four planted faults are aimed at the leakage row, the tile's LVS, the model bench's
+       offset row and the logic bench, and took 8.3 minutes of run F1 on 8 cores. The whole of
+       ``.ci/run`` pinned to 2 cores took 125.8 minutes on commit c07cbcb, before the model, logic
+       and flow benches (run C2), against the 120 minutes allowed, so the time stays listed.
    * - 6
      - The first release after wake resolved all 128 cells at once.
      - moderate
@@ -100,8 +108,9 @@ The ten findings of the first review are listed in the table below.
    * - 10
      - Challenge lines charged from VVDD dipped it by up to 0.35 V, differently for each challenge.
      - moderate
-     - The challenge drivers run on VDD.
-     - Macro bench ``vvdd_release_min_v``.
+     - The challenge drivers run on VDD, and the model bench's perturbation runs carry the row's
+       own header and VVDD network.
+     - Macro bench ``vvdd_release_min_v``, and the model bench (run MD1).
 
 3. Cases of the second review
 -----------------------------

@@ -18,6 +18,12 @@ def branches(challenge):
     return tuple(popcount((challenge >> shift) & 0b11) for shift in (0, 2, 4, 6))
 
 
+def challenge_class(challenge):
+    """(pull-up, pull-down) branches per side of a legal challenge."""
+    up_a, _, down_a, _ = branches(challenge)
+    return up_a, down_a
+
+
 def is_legal(challenge):
     if not isinstance(challenge, int) or not 0 <= challenge <= 0xFF:
         return False

@@ -14,10 +14,10 @@ import time as clock
 import numpy as np
 
 from mobilekey import model
-from mobilekey.challenges import branches, is_legal, legal_challenges
+from mobilekey.challenges import challenge_class, is_legal, legal_challenges
 from mobilekey.rawfile import RawFileError, read_raw
-from mobilekey.stimulus import HALF_NS, PHASES, RESET_LINES, SETTLE_NS, START_LINES, WORDLINE_ON_NS, \
-    pwl, steps
+from mobilekey import stimulus
+from mobilekey.stimulus import HALF_NS, PHASES, START_LINES, pwl, steps
 
 CELL = "mobilekey_bitcell"
 STATS_DECK = "benches/stats.sp"
@@ -346,24 +346,6 @@ def gate_probe_subckt(ports, devices, others, probed):
 # Stimulus
 # ------------------------------------------------------------------------------
 
-def schedule(challenges):
-    """As the stats bench's schedule, for a given list of challenges."""
-    phases = PHASES[RELEASE]
-    events = [(0.0, START_LINES, {"sel": 0, "dis": 1, "pre_b": 1, "rail": 0}),
-              (WORDLINE_ON_NS, START_LINES, {"sel": 1, "dis": 1, "pre_b": 1, "rail": 0})]
-    windows = []
-    time = SETTLE_NS
-    for challenge in challenges:
-        start = time
-        for lines, sel, dis, pre_b, rail in phases:
-            word = RESET_LINES if lines == "reset" else challenge
-            events.append((time, word, {"sel": sel, "dis": dis, "pre_b": pre_b, "rail": rail}))
-            time += HALF_NS
-        windows.append((challenge, start, time))
-    events.append((time, START_LINES, {"sel": 1, "dis": 1, "pre_b": 1, "rail": 0}))
-    return events, windows, time + 0.4
-
-
 def release_window(start):
     """(from, to) in ns of the half-cycle in which the cell decides: DIS falls and the rail rises."""
     phases = PHASES[RELEASE]
@@ -496,7 +478,9 @@ def perturbation_deck(paths, cell, condition):
     """Deck of one condition, with its rows and the window of each challenge."""
     name, supply, temperature = condition
     ports, devices, others = cell
-    events, windows, stop = schedule(simulated_challenges(condition))
+    challenges = simulated_challenges(condition)
+    events, _, stop = stimulus.schedule(RELEASE, challenges)
+    windows = stimulus.windows(RELEASE, challenges)
     rows = layout_cells(devices)
     lines = [f"mobilekey model: threshold perturbations of the cell at {name}",
              f".include {paths['header']}",
@@ -661,11 +645,6 @@ def measure(time, nodes, rows, window, count, reference):
 # ------------------------------------------------------------------------------
 # Challenge classes
 # ------------------------------------------------------------------------------
-
-def challenge_class(challenge):
-    up_a, _, down_a, _ = branches(challenge)
-    return up_a, down_a
-
 
 def branch_map(simulated, target):
     """{target bit: simulated bit} that carries a challenge onto another of its class."""

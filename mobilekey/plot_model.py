@@ -4,7 +4,6 @@
 
 import argparse
 import collections
-import glob
 import json
 import os
 import sys
@@ -14,7 +13,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from mobilekey.challenges import branches, legal_challenges
+from mobilekey.challenges import challenge_class, legal_challenges
+from mobilekey.mc_table import read_samples
+from mobilekey.responses import flip_rate_pct
 
 COLUMNS = 16
 CONDITIONS = ("cold", "hot")
@@ -35,35 +36,26 @@ def model_record(folder):
 
 
 def stats_rates(folder):
-    """{challenge: {condition: flip %}} over every sample and row of a stats run."""
-    files = sorted(glob.glob(os.path.join(folder, "spec", "stats", "*", "stats_responses.txt")))
-    if not files:
-        raise FileNotFoundError(f"no stats_responses.txt under {folder}/spec/stats")
-    words = collections.defaultdict(dict)
-    for path in files:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                try:
-                    condition, instance, challenge = fields[0], fields[1], int(fields[2], 2)
-                    bits, settled = int(fields[3], 16), int(fields[4], 16)
-                except (IndexError, ValueError):
-                    raise ValueError(f"{path}:{number}: not a response line") from None
-                words[(path, instance, challenge)][condition] = (bits, settled)
-    flips = collections.defaultdict(lambda: collections.Counter())
+    """{challenge: {condition: flip %}} over every sample and row of a stats run, and the sample count."""
+    table = read_samples(folder)
+    flips = collections.defaultdict(collections.Counter)
     cells = collections.Counter()
-    for (_, _, challenge), table in words.items():
-        if set(table) != {"nominal", *CONDITIONS}:
-            raise ValueError(f"challenge {challenge:08b} lacks a condition in {folder}")
+    for (sample, condition, instance, challenge), (bits, settled) in table.items():
+        if condition != "nominal":
+            continue
+        challenge = int(challenge, 2)
         cells[challenge] += COLUMNS
         for name in CONDITIONS:
-            (first, settled_first), (other, settled_other) = table["nominal"], table[name]
-            differ = (first ^ other) | ~(settled_first & settled_other)
-            flips[challenge][name] += bin(differ & (1 << COLUMNS) - 1).count("1")
+            other = table.get((sample, name, instance, f"{challenge:08b}"))
+            if other is None:
+                raise ValueError(f"challenge {challenge:08b} lacks a condition in {folder}")
+            flips[challenge][name] += flip_rate_pct([bits], [other[0]], COLUMNS, [settled & other[1]]) \
+                * COLUMNS / 100.0
     if sorted(cells) != legal_challenges():
         raise ValueError(f"the stats run under {folder} does not hold the 25 legal challenges")
+    samples = len({key[0] for key in table})
     return {challenge: {name: 100.0 * flips[challenge][name] / cells[challenge] for name in CONDITIONS}
-            for challenge in cells}, len(files)
+            for challenge in cells}, samples
 
 
 def plot(model_folder, stats_folder, output):
@@ -72,7 +64,7 @@ def plot(model_folder, stats_folder, output):
     if stats_folder:
         simulated, samples = stats_rates(stats_folder)
         for challenge in legal_challenges():
-            group = (branches(challenge)[0], branches(challenge)[2])
+            group = challenge_class(challenge)
             for name, marker in zip(CONDITIONS, ("o", "^")):
                 axes.scatter(simulated[challenge][name], predicted[challenge][name], marker=marker,
                              color=CLASS_COLOURS[group], s=28)
@@ -94,7 +86,7 @@ def plot(model_folder, stats_folder, output):
         order = legal_challenges()
         for offset, (name, marker) in enumerate(zip(CONDITIONS, ("o", "^"))):
             for position, challenge in enumerate(order):
-                group = (branches(challenge)[0], branches(challenge)[2])
+                group = challenge_class(challenge)
                 axes.scatter(position + 0.2 * offset, predicted[challenge][name], marker=marker,
                              color=CLASS_COLOURS[group], s=28)
             axes.scatter([], [], marker=marker, color="grey", label=name)

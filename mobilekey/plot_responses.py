@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from mobilekey.challenges import branches
+from mobilekey.challenges import challenge_class
 from mobilekey.mc_table import read_samples
 from mobilekey.responses import hamming
 from mobilekey.stats_score import distinct_responses
@@ -15,12 +15,6 @@ from mobilekey.stimulus import windows
 
 COLUMNS = 16
 CLASSES = ((1, 1), (2, 1), (1, 2), (2, 2))
-
-
-def challenge_class(challenge):
-    """(pull-up, pull-down) branches per side of a legal challenge."""
-    up_a, _, down_a, _ = branches(challenge)
-    return up_a, down_a
 
 
 def _words(table, condition, instance):

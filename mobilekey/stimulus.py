@@ -53,17 +53,18 @@ SIGNALS = ("sel", "dis", "pre_b", "rail")
 SOURCES = {"sel": "VSEL sel_s", "dis": "VDIS dis_s", "pre_b": "VPRE pre_b_s", "rail": "VRAIL rail_s"}
 
 
-def schedule(release=RELEASE):
+def schedule(release=RELEASE, challenges=None):
     """Control states in time order, the sample time of each challenge, and the stop time.
 
     events holds (time, lines, {signal: level}); samples holds (challenge, time) in ns.
+    challenges defaults to the 25 legal ones in order.
     """
     phases = PHASES[release]
     events = [(0.0, START_LINES, {"sel": 0, "dis": 1, "pre_b": 1, "rail": 0}),
               (WORDLINE_ON_NS, START_LINES, {"sel": 1, "dis": 1, "pre_b": 1, "rail": 0})]
     samples = []
     time = SETTLE_NS
-    for challenge in legal_challenges():
+    for challenge in legal_challenges() if challenges is None else challenges:
         for lines, sel, dis, pre_b, rail in phases:
             word = RESET_LINES if lines == "reset" else challenge
             events.append((time, word, {"sel": sel, "dis": dis, "pre_b": pre_b, "rail": rail}))
@@ -73,10 +74,10 @@ def schedule(release=RELEASE):
     return events, samples, time + 2 * SAMPLE_BEFORE_NS
 
 
-def windows(release=RELEASE):
+def windows(release=RELEASE, challenges=None):
     """(challenge, start, end) in ns of each evaluation, for the energy per evaluation."""
     length = len(PHASES[release]) * HALF_NS
-    _, samples, _ = schedule(release)
+    _, samples, _ = schedule(release, challenges)
     return [(challenge, time + SAMPLE_BEFORE_NS - length, time + SAMPLE_BEFORE_NS)
             for challenge, time in samples]
 

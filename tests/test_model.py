@@ -449,7 +449,7 @@ def test_stats_rates_reject_garbage(tmp_path):
     from mobilekey.plot_model import stats_rates
     lines = stats_lines(0, 0)
     write_stats(tmp_path / "garbled", lines[:5] + ["cold a 0101"] + lines[6:])
-    with pytest.raises(ValueError, match="not a response line"):
+    with pytest.raises(ValueError, match="garbled"):
         stats_rates(str(tmp_path / "garbled"))
     write_stats(tmp_path / "short", [line for line in lines if not line.startswith("hot")])
     with pytest.raises(ValueError, match="lacks a condition"):

@@ -6,7 +6,8 @@ import pytest
 
 from mobilekey.challenges import legal_challenges
 from mobilekey.mc_table import read_samples
-from mobilekey.plot_responses import challenge_class, distances, distinct_per_row, flip_by_class
+from mobilekey.challenges import challenge_class
+from mobilekey.plot_responses import distances, distinct_per_row, flip_by_class
 
 
 def write_run(root, sample, words):

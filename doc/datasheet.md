@@ -200,8 +200,8 @@ with one pull-up and one pull-down branch per side dominate the mean.
 | 2, 2 | 1 | 8.40 % | 6.64 % |
 | all 25 | 25 | 7.55 % | 8.16 % |
 
-The flip rates at the three process corners are given next, each from the stats bench with 16
-seeds. The supply and temperature of each condition are those of the row, and only the process
+The flip rates at the three process corners are given next, each from the stats bench on the
+schematic with 16 seeds. The supply and temperature of each condition are those of the row, and only the process
 moves. The rows are set at tt alone, and the other corners were run once outside CI.
 
 | Process | 1.62 V, -40 C | 1.98 V, 85 C | Inter-instance distance | Run |

@@ -227,7 +227,9 @@ from 0.4 to 5 ns after DIS falls and steps each device by 0.2 mV, which gives 5.
 (run MD1). A voltage source in series with a gate, tried before, made ngspice crawl, so the step is
 added to the kit's own threshold shift in a copy of the device's subcircuit. The same scratch run
 found 3 of 80 cells answering differently at cold with 20 ps steps than with the stats bench's
-0.5 ns step, which is listed.
+0.5 ns step, which is listed. The fine steps first ended 2.6 ns after DIS falls, and at ss, 1.62 V,
+-40 C the cells left the linear range at 2.68 ns, so `make model CORNER=ss` stopped with that
+error. The span now runs to 5 ns (run MD3).
 
 ## 26. Sequencer energy above the macro's
 
@@ -236,3 +238,12 @@ because its 1,148 cells include 215 flops clocked every cycle. A wake, evaluatio
 therefore costs about 12 pJ per bit in the sequencer against 1.668 pJ in the macro. The design has
 no clock gating, and the datasheet asks the SoC to stop CLK while the macro is idle or powered
 down.
+
+## 27. Scrambler output that lost responses
+
+The first plan of the scrambler loaded {R, ~R} into the 32-bit LFSR and returned its low 16 bits.
+A review that worked the map over GF(2) found it singular at 130 of the 255 step counts, so two
+raw responses gave one word (at 255 steps, 0x18F3 and 0x8000 both gave 0xD141). No 16-bit window
+of a 32-bit LFSR seeded from 16 bits avoids this. RESPONSE is now 32 bits wide and carries the
+whole state, which every step maps one to one, and the logic bench checks rank 16 at every step
+count (run LG2, RTL).
