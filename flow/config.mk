@@ -40,3 +40,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
+
+# The power grid can end in a met4 strap on the right edge of the core, whose
+# via stacks to the met1 rails reach the met3 pins at the default 1 um margin
+# and leave spacing violations that detailed routing cannot repair. At 4 um
+# the pins stay clear of them.
+export CORE_MARGIN      = 4

@@ -12,6 +12,8 @@ import sys
 import time
 from pathlib import Path
 
+import sequencer_energy
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -187,6 +189,15 @@ def main():
     # Gate-level glitches
     gates = gate_check()
 
+    # Energy over the macro's energy window, at the typical corner
+    if len(found["LIB_FILES"]) != 1:
+        fail(f"the flow names {len(found['LIB_FILES'])} typical libraries, not one")
+    try:
+        energy = sequencer_energy.measure(WORK / "energy", results / "6_final.v", results / "6_final.spef",
+                                          Path(found["LIB_FILES"][0]), SDC)
+    except sequencer_energy.EnergyError as error:
+        fail(f"the energy over the window: {error}")
+
     print(f"route_violations = {drc_errors + int(typical['antenna_nets'])}")
     print(f"drc_errors = {drc_errors}")
     print(f"antenna_nets = {int(typical['antenna_nets'])}")
@@ -201,6 +212,10 @@ def main():
     print(f"control_glitches = {gates['glitches']}")
     print(f"control_mismatches = {gates['mismatches']}")
     print(f"output_mismatches = {gates['output_mismatches']}")
+    print(f"sequencer_window_ns = {energy['sequencer_window_ns']:.3f}")
+    print(f"sequencer_window_power_uw = {energy['sequencer_window_power_uw']:.1f}")
+    print(f"sequencer_window_energy_pj = {energy['sequencer_window_energy_pj']:.2f}")
+    print(f"sequencer_energy_pj_per_bit = {energy['sequencer_energy_pj_per_bit']:.3f}")
     print(f"flow_minutes = {minutes:.2f}")
 
 

@@ -85,7 +85,7 @@ module mobilekey_sequencer (
             && (pop2(challenge[5:4]) == pop2(challenge[7:6])) && (challenge[5:4] != 2'b00);
     endfunction
 
-    logic start_legal, start_go, start_refused, read_go;
+    logic start_legal, start_go, start_refused, read_go, read_refused;
 
     // ---------------------------------------------------------------------------
     // Power-down request synchronizer
@@ -146,9 +146,29 @@ module mobilekey_sequencer (
             held_challenge <= CHALLENGE;
             held_repeats   <= REPEATS;
             held_scramble  <= SCRAMBLE;
-        end else if (start_go || start_refused || read_go || next_state == S_ENTRY) begin
+        end else if (start_go || start_refused || read_go || read_refused
+                     || next_state == S_ENTRY) begin
             held <= 1'b0;
         end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Rows evaluated since the last wake
+    // ---------------------------------------------------------------------------
+
+    // Power-down and wake hold LINE at 0, so settle resolves every cell on the
+    // idle challenge. A READ is refused, as an illegal START is, for a row that
+    // no START has evaluated since entry. A row counts from the capture cycle
+    // of its last repeat, the first cycle that can take a READ of it.
+    logic [7:0] evaluated;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            evaluated <= '0;
+        else if (next_state == S_ENTRY)
+            evaluated <= '0;
+        else if (state == S_RESOLVE && repeat_count == repeat_target)
+            evaluated[row_reg] <= 1'b1;
     end
 
     // ---------------------------------------------------------------------------
@@ -166,7 +186,8 @@ module mobilekey_sequencer (
     assign start_go      = command_start && start_legal
                            && (taking || state == S_SETTLE && challenge_reg == command_challenge);
     assign start_refused = command_start && !start_legal && taking;
-    assign read_go       = command_read && !command_start && taking;
+    assign read_go       = command_read && !command_start && taking && evaluated[command_row];
+    assign read_refused  = command_read && !command_start && taking && !evaluated[command_row];
 
     always_comb begin
         next_state = state;
@@ -244,7 +265,7 @@ module mobilekey_sequencer (
                 ERROR          <= 1'b0;
             end
 
-            if (start_refused) begin
+            if (start_refused || read_refused) begin
                 VALID <= 1'b0;
                 ERROR <= 1'b1;
             end

@@ -109,6 +109,9 @@ class Array {
             latch_ = uint16_t(random_());
         }
 
+        // With every challenge line low no branch holds a cell, with or without SLEEP
+        if (now.line == 0) std::fill(std::begin(known_), std::end(known_), false);
+
         // Settle: every row resolves once on the first legal challenge after wake
         if (!now.sleep && legal(now.line))
             for (int row = 0; row < 8; ++row)
@@ -137,6 +140,7 @@ class Array {
                                                                  : uint16_t(random_());
         }
 
+        if (now.sae != last_.sae) ++sae_edges;
         if (now.sel != last_.sel) ++sel_edges;
         if (now.rail != last_.rail) ++rail_edges;
         if (now.dis != last_.dis) ++dis_edges;
@@ -157,7 +161,7 @@ class Array {
     uint16_t                unstable[8] = {};
     std::vector<Evaluation> log;
     int                     strobe_row = -1;
-    long                    sel_edges = 0, rail_edges = 0, dis_edges = 0;
+    long                    sae_edges = 0, sel_edges = 0, rail_edges = 0, dis_edges = 0;
 
   private:
     static uint16_t base(unsigned row, unsigned challenge)
@@ -204,9 +208,11 @@ struct Command {
 };
 
 struct Event {
-    enum Kind { None, Start, Read, Refused, Entry } kind = None;
+    enum Kind { None, Start, Read, Refused, Unread, Entry } kind = None;
     Command command;
     bool    valid_rose = false;
+    bool    held = false;
+    Phase   taken_in = Phase::Idle;
 };
 
 class Reference {
@@ -234,6 +240,8 @@ class Reference {
         const Command command = held_ ? held_command_ : live;
         const Phase   now     = phase_;
         bool          used    = false;
+        event.held     = held_;
+        event.taken_in = now;
 
         auto take = [&]() -> Phase {
             if (pd_held) return Phase::Idle;
@@ -252,7 +260,16 @@ class Reference {
                 return Phase::Idle;
             }
             if (command.read) {
-                used   = true;
+                used = true;
+
+                // The array holds a START's word only until it next loses power
+                if (!((readable_ >> command.row) & 1)) {
+                    error_ = true;
+                    valid_ = false;
+                    event.kind = Event::Unread;
+                    event.command = command;
+                    return Phase::Idle;
+                }
                 row_   = command.row;
                 steps_ = command.steps;
                 valid_ = false;
@@ -292,7 +309,10 @@ class Reference {
         case Phase::Resolve:
             if (index_ == 0) first_ = q;
             else             unstable_ |= uint16_t(q ^ first_);
-            if (repeats_left_ == 0) event.valid_rose = finish(index_ == 0 ? q : first_);
+            if (repeats_left_ == 0) {
+                event.valid_rose = finish(index_ == 0 ? q : first_);
+                readable_ |= uint8_t(1u << row_);
+            }
             phase_ = Phase::Capture;
             break;
         case Phase::Read:
@@ -326,6 +346,9 @@ class Reference {
             }
             break;
         }
+
+        // Power-down and wake leave every cell floating, so no row can be read
+        if (phase_ == Phase::Entry || phase_ == Phase::Down || phase_ == Phase::Wake) readable_ = 0;
 
         // A command that arrives in the wait of wake or in settle is held
         const bool waiting = (now == Phase::Down && !pd_held) || now == Phase::Wake
@@ -427,6 +450,7 @@ class Reference {
     bool     valid_ = false, error_ = false;
     bool     held_ = false;
     Command  held_command_;
+    uint8_t  readable_ = 0;
 };
 
 // ------------------------------------------------------------------------------
@@ -478,10 +502,16 @@ class Bench {
         if (ok) pass(kind);
         else    fail(kind, what);
     }
+    void check_read(Kind kind, bool ok, const std::string& what)
+    {
+        ++read_checks_;
+        check(kind, ok, what);
+    }
     void compare(bool second_half, const char* when);
     void watch(const Outputs& out, bool second_half);
     void on_event(const Event& event);
     void on_valid();
+    void on_refused_read();
     Outputs sampled() const;
 
     // Commands
@@ -491,10 +521,11 @@ class Bench {
     void start(unsigned row, unsigned challenge, unsigned repeats, unsigned steps, bool pulse = true);
     void read(unsigned row, unsigned steps, bool pulse = true);
     void finish_command(int limit);
+    void expect_read(unsigned row, unsigned steps, bool answered, const char* what);
 
     // Tests
     void test_reset();
-    void test_first_read();
+    void test_read_rule();
     void test_refusals();
     void test_challenges();
     void test_screening();
@@ -519,6 +550,16 @@ class Bench {
         long count = 0, first_cycle = 0;
     };
 
+    // Outputs and array edges before the edge that refused a READ
+    struct Refusal {
+        bool     active = false;
+        uint32_t response = 0;
+        uint16_t unstable = 0;
+        size_t   log = 0;
+        long     sae = 0, sel = 0, rail = 0, dis = 0;
+    };
+    Refusal snapshot() const;
+
     std::unique_ptr<VerilatedContext>     context_;
     std::unique_ptr<Vmobilekey_sequencer> dut_;
     Array                                 array_;
@@ -529,6 +570,7 @@ class Bench {
     long                                  cycle_ = 0;
 
     Open     open_;
+    Refusal  refusal_;
     bool     last_valid_ = false, last_iso_ = true, last_sleep_ = false;
     long     iso_rose_ = -1;
     bool     iso_low_seen_ = false;
@@ -538,6 +580,10 @@ class Bench {
     long                            phase_visits_[int(Phase::Steps) + 1][2] = {};
     std::map<std::string, Failures> failures_by_check_;
     std::map<std::string, int>      coverage_;
+    long                            read_checks_ = 0;
+    uint8_t                         started_rows_ = 0;
+    Event::Kind                     last_command_ = Event::None;
+    unsigned                        last_start_row_ = 0;
     int                             printed_ = 0;
     static constexpr int            PRINTED = 20;
 };
@@ -590,7 +636,9 @@ void Bench::apply()
     settle();
     if (!in_.rst_n) {
         reference_.reset();
-        open_.active = false;
+        open_.active   = false;
+        started_rows_  = 0;
+        last_command_  = Event::None;
     }
     compare(true, "after an input change");
 
@@ -598,10 +646,24 @@ void Bench::apply()
         check(TIMING, dut_->SLEEP == in_.pd, "SLEEP follows PD at once in power-down");
 }
 
+Bench::Refusal Bench::snapshot() const
+{
+    Refusal before;
+    before.response = dut_->RESPONSE;
+    before.unstable = dut_->UNSTABLE;
+    before.log      = array_.log.size();
+    before.sae      = array_.sae_edges;
+    before.sel      = array_.sel_edges;
+    before.rail     = array_.rail_edges;
+    before.dis      = array_.dis_edges;
+    return before;
+}
+
 void Bench::tick()
 {
     const uint16_t q    = dut_->Q;
     const Inputs   seen = in_;
+    const Refusal  before = snapshot();
 
     dut_->CLK = 1;
     settle();
@@ -611,14 +673,21 @@ void Bench::tick()
         event = reference_.rise(seen, q);
     } else {
         reference_.reset();
-        open_.active = false;
+        open_.active  = false;
+        started_rows_ = 0;
+        last_command_ = Event::None;
     }
     compare(false, "after the rising edge");
+    if (event.kind == Event::Unread) {
+        refusal_        = before;
+        refusal_.active = true;
+    }
     on_event(event);
 
     dut_->CLK = 0;
     settle();
     compare(true, "after the falling edge");
+    if (refusal_.active) on_refused_read();
 }
 
 void Bench::cycles(int count)
@@ -733,6 +802,32 @@ void Bench::on_event(const Event& event)
         open_.active = false;
         ++coverage_["refused " + std::to_string(event.command.challenge)];
     }
+
+    // READs by the state of their row and what came before them
+    if (event.kind == Event::Read || event.kind == Event::Unread) {
+        const bool     answered = event.kind == Event::Read;
+        const unsigned row      = event.command.row;
+        if (answered)
+            ++coverage_["READ answered, row evaluated since the last wake"];
+        else if ((started_rows_ >> row) & 1)
+            ++coverage_["READ refused, row evaluated before the last wake"];
+        else
+            ++coverage_["READ refused, row not evaluated since RST_N"];
+        if (event.held && !answered) ++coverage_["held READ refused"];
+        if (last_command_ == Event::Refused)
+            ++coverage_[answered ? "READ answered after an illegal START" : "READ refused after an illegal START"];
+        if (answered && event.taken_in == Phase::Capture && last_command_ == Event::Start
+            && last_start_row_ == row)
+            ++coverage_["READ taken in the capture cycle of its row's START"];
+        if (!answered && event.command.steps) ++coverage_["READ refused with SCRAMBLE"];
+    }
+    if (event.kind == Event::Start) {
+        started_rows_ |= uint8_t(1u << event.command.row);
+        last_start_row_ = event.command.row;
+    }
+    if (event.kind == Event::Start || event.kind == Event::Read || event.kind == Event::Refused
+        || event.kind == Event::Unread)
+        last_command_ = event.kind;
     if (event.kind == Event::Entry) open_.active = false;
 
     // Power-down requests that must wait for the work in hand
@@ -793,17 +888,34 @@ void Bench::on_valid()
         const long expected = 1 + command.steps;
         std::snprintf(text, sizeof text, "latency of READ: %ld cycles with %u steps, expected %ld",
                       latency, command.steps, expected);
-        check(TIMING, latency == expected, text);
+        check_read(TIMING, latency == expected, text);
 
         std::snprintf(text, sizeof text, "row strobed by READ: %d, expected %u", array_.strobe_row,
                       command.row);
-        check(ARRAY, array_.strobe_row == int(command.row), text);
+        check_read(ARRAY, array_.strobe_row == int(command.row), text);
         std::snprintf(text, sizeof text, "RESPONSE of READ: %08x, row %u holds %04x, %u steps",
                       dut_->RESPONSE, command.row, array_.data[command.row], command.steps);
-        check(ARRAY, dut_->RESPONSE == scrambled(array_.data[command.row], command.steps), text);
+        check_read(ARRAY, dut_->RESPONSE == scrambled(array_.data[command.row], command.steps), text);
+        check_read(RESULTS, !dut_->ERROR, "ERROR clear with the VALID of a READ");
     }
     for (unsigned steps : {0u, 1u, 15u, 16u, 255u})
         if (command.steps == steps) ++coverage_["steps " + std::to_string(steps)];
+}
+
+// A refused READ answers as an illegal START does, at the edge that takes it,
+// and leaves the array alone through its cycle
+void Bench::on_refused_read()
+{
+    const Refusal& before = refusal_;
+    refusal_.active = false;
+    check_read(RESULTS, dut_->ERROR && !dut_->VALID, "ERROR set and VALID clear by a refused READ");
+    check_read(RESULTS, dut_->RESPONSE == before.response && dut_->UNSTABLE == before.unstable,
+               "RESPONSE and UNSTABLE kept through a refused READ");
+    check_read(TIMING, bool(dut_->BUSY) == reference_.pd_held(), "BUSY after a refused READ as after an illegal START");
+    check_read(ARRAY, array_.log.size() == before.log && array_.sae_edges == before.sae
+                          && array_.sel_edges == before.sel && array_.rail_edges == before.rail
+                          && array_.dis_edges == before.dis,
+               "no SAE, SEL, RAIL or DIS edge and no evaluation for a refused READ");
 }
 
 // ------------------------------------------------------------------------------
@@ -874,6 +986,25 @@ void Bench::finish_command(int limit)
     apply();
 }
 
+// A READ and its outcome, answered with the row's word or refused
+void Bench::expect_read(unsigned row, unsigned steps, bool answered, const char* what)
+{
+    char text[160];
+    read(row, steps);
+    if (answered) {
+        wait_for([&] { return bool(dut_->VALID); }, int(steps) + 3, "the VALID of a READ");
+        std::snprintf(text, sizeof text, "READ answered, %s: row %u", what, row);
+        check_read(RESULTS, dut_->VALID && !dut_->ERROR
+                                && dut_->RESPONSE == scrambled(array_.data[row], steps), text);
+    } else {
+        std::snprintf(text, sizeof text, "READ refused, %s: row %u", what, row);
+        check_read(RESULTS, dut_->ERROR && !dut_->VALID, text);
+        cycles(3);
+        check_read(RESULTS, dut_->ERROR && !dut_->VALID && !dut_->BUSY, text);
+    }
+    finish_command(300);
+}
+
 // ------------------------------------------------------------------------------
 // Directed tests
 // ------------------------------------------------------------------------------
@@ -891,18 +1022,92 @@ void Bench::test_reset()
     cycles(3);
 }
 
-// RST_N, wake, then a READ of every row with no START: settle's decisions
-void Bench::test_first_read()
+// READs after RST_N, after a wake and after an illegal START, of rows
+// evaluated and not evaluated since the wake
+void Bench::test_read_rule()
 {
-    test_ = "first read";
+    test_ = "read rule";
     in_.pd = true;
     apply();
     reset_pulse(2);
     power_up();
-    for (unsigned row = 0; row < 8; ++row) {
-        read(row, 0);
-        finish_command(10);
-    }
+    for (unsigned row = 0; row < 8; ++row) expect_read(row, row % 2 ? 40 : 0, false, "after RST_N");
+    check_read(RESULTS, dut_->RESPONSE == 0 && dut_->UNSTABLE == 0, "RESPONSE and UNSTABLE 0 after RST_N");
+
+    // A READ in the capture cycle of its row's START, then the other rows
+    start(2, 0x5A, 0, 0);
+    finish_command(10);
+    expect_read(2, 0, true, "in the capture cycle of its START");
+    expect_read(3, 0, false, "of a row not evaluated");
+    expect_read(2, 17, true, "again with SCRAMBLE");
+
+    start(1, 0x00, 0, 0);
+    cycles(2);
+    expect_read(2, 0, true, "after an illegal START");
+    start(1, 0x0F, 0, 0);
+    cycles(2);
+    expect_read(6, 0, false, "after an illegal START");
+
+    start(6, 0x99, 3, 10);
+    finish_command(40);
+    expect_read(6, 0, true, "after repeats and scrambler steps");
+    expect_read(2, 0, true, "of an earlier START");
+
+    // Rows evaluated before a power-down
+    power_down();
+    power_up();
+    expect_read(2, 0, false, "evaluated before the power-down");
+    expect_read(6, 5, false, "evaluated before the power-down");
+    start(6, 0x66, 0, 0);
+    finish_command(10);
+    expect_read(2, 0, false, "evaluated before the power-down");
+    expect_read(6, 0, true, "evaluated after the wake");
+
+    // A READ held through wake, then a START held as a level from the release
+    // of PD
+    power_down();
+    in_.pd = false;
+    apply();
+    cycles(2);
+    in_.read = true;
+    in_.row  = 6;
+    apply();
+    tick();
+    in_.read = false;
+    apply();
+    wait_for([&] { return !reference_.holding() && reference_.phase() == Phase::Idle; }, 10,
+             "the held READ");
+    check_read(RESULTS, dut_->ERROR && !dut_->VALID, "held READ of a row evaluated before the power-down refused");
+    power_down();
+    in_.pd        = false;
+    in_.start     = true;
+    in_.row       = 1;
+    in_.challenge = 0xA5;
+    apply();
+    wait_for([&] { return bool(dut_->VALID); }, 20, "the VALID of the held START");
+    in_.start = false;
+    apply();
+    expect_read(1, 0, true, "after a START held through wake");
+    expect_read(6, 0, false, "evaluated before the power-down");
+
+    // A power-down request too short for SLEEP still passes through power-down
+    start(5, 0x55, 0, 0);
+    finish_command(10);
+    in_.pd = true;
+    apply();
+    cycles(3);
+    in_.pd = false;
+    apply();
+    wait_for([&] { return !dut_->BUSY; }, 20, "the end of wake");
+    expect_read(5, 0, false, "after a short power-down");
+
+    // RST_N with the macro powered
+    start(4, 0x96, 0, 0);
+    finish_command(10);
+    expect_read(4, 0, true, "before RST_N");
+    reset_pulse(2);
+    power_up();
+    expect_read(4, 0, false, "after RST_N");
     power_down();
 }
 
@@ -1021,6 +1226,8 @@ void Bench::test_injective()
 {
     test_ = "injective";
     power_up();
+    start(5, 0x99, 0, 0);
+    finish_command(10);
     for (unsigned steps = 1; steps < 256; ++steps) {
         std::vector<uint32_t> images;
         uint32_t              zero = 0;
@@ -1216,7 +1423,13 @@ void Bench::test_coverage()
     test_ = "coverage";
     std::vector<std::string> items = {"command held in wake", "command while busy",
                                       "PD during an evaluation", "PD during repeats",
-                                      "PD during scrambler steps", "unstable cells flagged"};
+                                      "PD during scrambler steps", "unstable cells flagged",
+                                      "READ refused, row not evaluated since RST_N",
+                                      "READ refused, row evaluated before the last wake",
+                                      "READ answered, row evaluated since the last wake",
+                                      "READ taken in the capture cycle of its row's START",
+                                      "held READ refused", "READ answered after an illegal START",
+                                      "READ refused after an illegal START", "READ refused with SCRAMBLE"};
     for (int phase = 0; phase <= int(Phase::Steps); ++phase)
         for (int half = 0; half < 2; ++half) {
             const std::string item = std::string("phase ") + phase_name(Phase(phase))
@@ -1237,7 +1450,7 @@ void Bench::test_coverage()
 void Bench::run()
 {
     test_reset();
-    test_first_read();
+    test_read_rule();
     test_refusals();
     test_challenges();
     test_screening();
@@ -1268,6 +1481,7 @@ int Bench::report()
                         what.c_str());
     }
     std::printf("cycles simulated: %ld\n", cycle_);
+    std::printf("logic_read_after_wake_checks = %ld\n", read_checks_);
     std::printf("bench_checks = %ld\n", checks);
     std::printf("bench_failures = %ld\n", failures);
     return 0;

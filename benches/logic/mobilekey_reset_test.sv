@@ -90,6 +90,29 @@ module mobilekey_reset_test;
         #8 check_outputs();
     end
 
+    // A READ after reset finds no row evaluated, so it must be refused at once,
+    // and its SCRAMBLE must not delay the refusal or bring a VALID later
+    integer read_failures = 0;
+
+    task automatic read_after_reset();
+        #4 read = 1'b1;
+        @(posedge clk);
+        #4 read = 1'b0;
+        if (error !== 1'b1 || valid !== 1'b0 || busy !== 1'b0) begin
+            read_failures++;
+            $display("READ at %0.1f ns, %s: ERROR %b, VALID %b, BUSY %b", $realtime, phase, error,
+                     valid, busy);
+        end
+        repeat (scramble + 2) begin
+            @(posedge clk);
+            #4 if (error !== 1'b1 || valid !== 1'b0) begin
+                read_failures++;
+                $display("after a READ at %0.1f ns, %s: ERROR %b, VALID %b", $realtime, phase, error,
+                         valid);
+            end
+        end
+    endtask
+
     // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
@@ -127,6 +150,8 @@ module mobilekey_reset_test;
         wait_for_settle();
         phase = "settle and idle";
         repeat (4) @(posedge clk);
+        phase = "READ after reset";
+        read_after_reset();
 
         // A reset during the scrambler steps of a screened START
         #4 start = 1'b1;
@@ -144,6 +169,8 @@ module mobilekey_reset_test;
         wait_for_settle();
         phase = "settle and idle after reset";
         repeat (6) @(posedge clk);
+        phase = "READ of the row evaluated before the reset";
+        read_after_reset();
 
         // Power-down from idle
         #4 pd = 1'b1;
@@ -157,6 +184,8 @@ module mobilekey_reset_test;
         $display("reset test: %0d samples of %0d outputs", samples, OUTPUTS);
         if (line_failures != 0)
             $fatal(1, "reset test: %0d samples with an illegal LINE after wake", line_failures);
+        if (read_failures != 0)
+            $fatal(1, "reset test: %0d samples of a READ after reset not refused", read_failures);
         $display("reset_unknowns = %0d", unknown_count);
         $finish;
     end

@@ -72,6 +72,7 @@ logic_bench() {
     run "$out/bench/bench.log" "$out/bench/mobilekey_logic_bench"
     figure "$out/bench/bench.log" bench_checks
     figure "$out/bench/bench.log" bench_failures
+    figure "$out/bench/bench.log" logic_read_after_wake_checks
     echo "logic bench wall time: $(( built - begin )) ms to build, $(( $(seconds) - built )) ms to run"
 }
 
