@@ -13,8 +13,10 @@ xsae_p   SAEB  SAE   VVDD  VVDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 xsae_n   SAEB  SAE   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NMOS input pair and tail
-* L = 0.5 keeps the pair mismatch near 4 mV and the gate load near 8 fF on
-* each 20 fF bitline
+* L = 0.5 lowers the pair's mismatch for a gate load that the bitlines carry
+* (24 fF each in all, run D7). The amplifier's input offset is still 15 to
+* 18 mV sigma near a VVDD common mode (failure note 12), far below the 1.6 V
+* between the bitlines of a read at the strobe at ss_cold (run DB5).
 xtail    TAIL  SAE   VSS   VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
 xin_bl   X     BL    TAIL  VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
 xin_blb  Y     BLB   TAIL  VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
@@ -40,7 +42,8 @@ xpin_bl  X     BL    PTAIL VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.
 xpin_blb Y     BLB   PTAIL VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * cross-coupled pair
-* L = 0.3 on the NMOS halves the minimum-length mismatch
+* L = 0.3 doubles the gate area of a minimum-length device, which cuts its
+* mismatch by about 30 %
 xlat_nx  SN    RN    X     VSS   sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435  as=0.435  pd=3.58 ps=3.58
 xlat_ny  RN    SN    Y     VSS   sky130_fd_pr__nfet_01v8 w=1.5  l=0.3  ad=0.435  as=0.435  pd=3.58 ps=3.58
 xlat_px  SN    RN    VVDD  VVDD  sky130_fd_pr__pfet_01v8 w=1    l=0.3  ad=0.29   as=0.29   pd=2.58 ps=2.58
