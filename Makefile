@@ -20,7 +20,9 @@ all: rtl
 
 rtl: $(COSIM)/mobilekey_macro_host.vvp
 
-$(COSIM)/mobilekey_macro_host.vvp: rtl/mobilekey_sequencer.sv benches/cosim/mobilekey_macro_host.sv
+HOST := rtl/mobilekey_sequencer.sv benches/cosim/mobilekey_macro_host.sv benches/cosim/mobilekey_macro_clock.sv
+
+$(COSIM)/mobilekey_macro_host.vvp: $(HOST)
 	mkdir -p $(COSIM)
 	iverilog -g2012 -o $@ $^
 
@@ -58,8 +60,7 @@ skew: mc
 wake-offsets:
 	mkdir -p $(COSIM)
 	for offset in 0.1 2 19; do \
-	    iverilog -g2012 -DRELEASE_OFFSET=$$offset -o $(COSIM)/mobilekey_macro_host.vvp \
-	        rtl/mobilekey_sequencer.sv benches/cosim/mobilekey_macro_host.sv && \
+	    iverilog -g2012 -DRELEASE_OFFSET=$$offset -o $(COSIM)/mobilekey_macro_host.vvp $(HOST) && \
 	    signoff sim $(CONFIG) macro --corner ss_cold --out build/wake_$$offset \
 	        > build/wake_$$offset.log 2>&1 && \
 	    echo "release $$offset ns after the edge:" && grep "row wake" build/wake_$$offset.log || exit 1; \
@@ -171,7 +172,8 @@ FLOW_GDS := build/flow/results/sky130hd/mobilekey_sequencer/base/6_final.gds
 flow:
 	$(PYTHON) flow/run_flow.py
 
-$(FLOW_GDS): rtl/mobilekey_sequencer.sv flow/config.mk flow/constraint.sdc flow/run_flow.py
+$(FLOW_GDS): rtl/mobilekey_sequencer.sv flow/config.mk flow/constraint.sdc flow/run_flow.py \
+           flow/sequencer_energy.py benches/logic/mobilekey_sequencer_energy.sv benches/cosim/mobilekey_macro_host.sv
 	$(PYTHON) flow/run_flow.py
 
 flow-plot: $(FLOW_GDS)

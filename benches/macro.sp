@@ -6,21 +6,12 @@ mobilekey macro bench: wake, evaluate and read rows 0 and 1 through the sequence
 .include spice/mobilekey_array.spice
 .include spice/mobilekey_core.spice
 
-.param tclk = 20n
-
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
 VDD     vdd      0  {vdd}
 VBENCH  vbench   0  {vdd}
-
-* ------------------------------------------------------------------------------
-* Clock
-* ------------------------------------------------------------------------------
-
-VCLK    clk_src  0  pulse(0 {vdd} 10n 100p 100p {tclk/2-100p} {tclk})
-XCLKBUF clk_src 0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Sequencer
@@ -30,11 +21,19 @@ XCLKBUF clk_src 0 0 vbench vbench clk    sky130_fd_sc_hd__buf_2
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 .model sequencer  d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/mobilekey_macro_host.vvp"]
 
-ATOLOGIC [clk qs15 qs14 qs13 qs12 qs11 qs10 qs9 qs8 qs7 qs6 qs5 qs4 qs3 qs2 qs1 qs0] [clkd qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0] to_logic
-ASEQ [clkd qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0]
-+ [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d rail_d] sequencer
+* The 50 MHz clock is made inside the co-simulation, since only the sequencer
+* takes it
+ATOLOGIC [qs15 qs14 qs13 qs12 qs11 qs10 qs9 qs8 qs7 qs6 qs5 qs4 qs3 qs2 qs1 qs0] [qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0] to_logic
+ASEQ [qd15 qd14 qd13 qd12 qd11 qd10 qd9 qd8 qd7 qd6 qd5 qd4 qd3 qd2 qd1 qd0]
++ [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d rail_d step_d] sequencer
 AFROMLOGIC [sleep_n_d iso_n_d line7_d line6_d line5_d line4_d line3_d line2_d line1_d line0_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d pre_d dis_n_d sae_d rail_d]
 + [sleep_n_s iso_n_s line7_s line6_s line5_s line4_s line3_s line2_s line1_s line0_s sel7_s sel6_s sel5_s sel4_s sel3_s sel2_s sel1_s sel0_s pre_s dis_n_s sae_s rail_s] from_logic
+
+* Time points only. STEP toggles every 0.8 ns while the cells decide, and
+* each ramp corner is a breakpoint. It drives nothing of the macro.
+.model step_marks dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=800p t_fall=800p)
+ASTEP [step_d] [step] step_marks
+RSTEP step 0 1meg
 
 * ------------------------------------------------------------------------------
 * Control buffers on the bench supply
@@ -102,7 +101,11 @@ XQ15 q15 0 0 vbench vbench qs15 sky130_fd_sc_hd__buf_1
 .ic v(xcore.vvdd)=0
 
 .control
-save v(vdd) v(xcore.vvdd) i(vdd) v(dis) v(sae)
+save v(vdd) v(xcore.vvdd) i(vdd) v(dis) v(sae) v(step)
+save v(xcore.xsa0.sn) v(xcore.xsa0.rn) v(xcore.xsa1.sn) v(xcore.xsa1.rn) v(xcore.xsa2.sn) v(xcore.xsa2.rn) v(xcore.xsa3.sn) v(xcore.xsa3.rn)
+save v(xcore.xsa4.sn) v(xcore.xsa4.rn) v(xcore.xsa5.sn) v(xcore.xsa5.rn) v(xcore.xsa6.sn) v(xcore.xsa6.rn) v(xcore.xsa7.sn) v(xcore.xsa7.rn)
+save v(xcore.xsa8.sn) v(xcore.xsa8.rn) v(xcore.xsa9.sn) v(xcore.xsa9.rn) v(xcore.xsa10.sn) v(xcore.xsa10.rn) v(xcore.xsa11.sn) v(xcore.xsa11.rn)
+save v(xcore.xsa12.sn) v(xcore.xsa12.rn) v(xcore.xsa13.sn) v(xcore.xsa13.rn) v(xcore.xsa14.sn) v(xcore.xsa14.rn) v(xcore.xsa15.sn) v(xcore.xsa15.rn)
 save v(xcore.xarray.xtile0.xcell00.q) v(xcore.xarray.xtile0.xcell00.qb) v(xcore.xarray.xtile0.xcell01.q) v(xcore.xarray.xtile0.xcell01.qb) v(xcore.xarray.xtile1.xcell00.q) v(xcore.xarray.xtile1.xcell00.qb) v(xcore.xarray.xtile1.xcell01.q) v(xcore.xarray.xtile1.xcell01.qb)
 save v(xcore.xarray.xtile2.xcell00.q) v(xcore.xarray.xtile2.xcell00.qb) v(xcore.xarray.xtile2.xcell01.q) v(xcore.xarray.xtile2.xcell01.qb) v(xcore.xarray.xtile3.xcell00.q) v(xcore.xarray.xtile3.xcell00.qb) v(xcore.xarray.xtile3.xcell01.q) v(xcore.xarray.xtile3.xcell01.qb)
 save v(xcore.xarray.xtile4.xcell00.q) v(xcore.xarray.xtile4.xcell00.qb) v(xcore.xarray.xtile4.xcell01.q) v(xcore.xarray.xtile4.xcell01.qb) v(xcore.xarray.xtile5.xcell00.q) v(xcore.xarray.xtile5.xcell00.qb) v(xcore.xarray.xtile5.xcell01.q) v(xcore.xarray.xtile5.xcell01.qb)
@@ -121,7 +124,13 @@ save v(xcore.xarray.xtile2.xcell10_q) v(xcore.xarray.xtile2.xcell10_qb) v(xcore.
 save v(xcore.xarray.xtile4.xcell10_q) v(xcore.xarray.xtile4.xcell10_qb) v(xcore.xarray.xtile4.xcell11_q) v(xcore.xarray.xtile4.xcell11_qb) v(xcore.xarray.xtile5.xcell10_q) v(xcore.xarray.xtile5.xcell10_qb) v(xcore.xarray.xtile5.xcell11_q) v(xcore.xarray.xtile5.xcell11_qb)
 save v(xcore.xarray.xtile6.xcell10_q) v(xcore.xarray.xtile6.xcell10_qb) v(xcore.xarray.xtile6.xcell11_q) v(xcore.xarray.xtile6.xcell11_qb) v(xcore.xarray.xtile7.xcell10_q) v(xcore.xarray.xtile7.xcell10_qb) v(xcore.xarray.xtile7.xcell11_q) v(xcore.xarray.xtile7.xcell11_qb)
 option klu
-tran 0.5n 2560n 0 0.5n
+
+* Device bypass skips a device whose terminal voltages moved less than the
+* solver's tolerances since its last evaluation, which saves a tenth to a
+* quarter of the cost of a point. The maximum step is 2 ns, and 0.5 ns
+* wherever STEP marks.
+option bypass=1
+tran 2n 2220n
 set filetype=binary
 write macro.raw
 .endc

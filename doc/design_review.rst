@@ -429,3 +429,156 @@ reviewer's estimates. The eleven findings are listed below.
      - None. Area is reported, not bound.
      - Flow (run FL2): 1,148 cells in a 24,605 um2 core at 40 % utilization, with the scrambler
        and the command hold. The same flow gave 575 cells before them.
+
+7. Findings of the third review on the built macro
+--------------------------------------------------
+
+The built macro of runs S4 and F1 was reviewed against the specification, and six of its findings
+concern the energy figure, the READ command, the disturb bench, the sizing reasons and the time the
+sign-off takes. They are listed below. The runs named are those of the README's run record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The energy row counts the macro alone, while the routed sequencer draws about 17 pJ a cycle
+       over the same window, and the row was scored on 1111_1111 although the class with two
+       pull-up and one pull-down branch per side measured costlier (13.24 against 12.41 pJ at tt,
+       run B0).
+     - moderate
+     - The wake evaluates 0101_1111, and the score adds the amount by which any class of the run
+       measured costlier than the wake's. The flow bench simulates the routed sequencer with SDF
+       on the macro bench's own command sequence and prints its energy over the same window. The
+       sequencer is not clock-gated.
+     - Macro bench ``energy_pj_per_bit`` and ``energy_class_shortfall_pj`` (run MV5), the flow
+       bench's ``sequencer_energy_pj_per_bit`` with its own row (run FL3, 15.30 pJ per bit
+       against the macro's 1.70), and the unit tests of the class correction in both orders.
+   * - 42
+     - A READ after a wake returns what the settle cycle resolved, with VALID and no ERROR, while
+       the documents promised the row's last evaluation.
+     - moderate
+     - A READ of a row that no START has evaluated since the last power-down or RST_N is refused
+       like an illegal START. The mark is set in the capture cycle of a legal START's last repeat
+       and cleared on entry to power-down.
+     - Logic bench and Icarus reset test (run LG3, 78,162 checks of a READ after a wake, and
+       three broken versions of the rule caught), and the macro bench, which reads row 1 after
+       the second wake and fails unless that READ is refused.
+   * - 43
+     - The disturb bench turned the precharge off before the wordline rose, so the overlap of the
+       precharge with the wordline at the end of a read, the worst case for a flip, was never
+       simulated.
+     - moderate
+     - Both edges come from one clock edge through the real precharge, control and wordline
+       drivers, loaded as in the macro.
+     - Disturb bench at fs_hot, -40 and 85 C, 100 seeds (run DB1).
+   * - 44
+     - Device comments gave reasons that no longer held: the access length and the precharge clamp
+       sized for a clamp current that the row rail removed, a 4 mV sense amplifier offset against a
+       15 to 18 mV sigma, and no word on a cell ratio of 0.5.
+     - moderate
+     - Every device comment was rewritten to the reason that holds, and the README states the read
+       margin with the cell ratio and what unselected rows do in the first half of reset.
+     - Reading, and the disturb bench's read margin (run DB1).
+   * - 45
+     - The sign-off no longer fitted the machine: every macro run hit its 20-minute time-out on a
+       clean clone, and a 2-core machine took 125.8 minutes.
+     - serious
+     - The macro makes its clock in the co-simulation, steps at 2 ns outside the decisions and at
+       0.43 ns at most inside them, uses device bypass and drops the guard reads (section 8). The
+       stats bench simulates one row a run. Each bench's time-out is about three times its run
+       under load.
+     - The budget table of the README, and ``.ci/run`` on a clean clone, timed (run F3).
+   * - 46
+     - At the measured 50 us a transistor and time point the planned budget could not close.
+     - serious
+     - The budget is kept from counted time points and devices, and every macro run prints its
+       points.
+     - The budget table of the README (runs MV5, S5, DB1, MD4 and F3).
+
+8. Findings on the sign-off revision
+------------------------------------
+
+The changes that make the sign-off fit the machine (the macro bench's clock, time step, device
+bypass, sequence and strobe check, the class correction of the energy figure, the READ rule, the
+stats bench of one row, the disturb bench's edges and the sequencer's energy) were written up as a
+revision of the plan and reviewed by working cases through the specification and that text alone,
+with hand calculations and a reading of ngspice's dac_bridge model and step control. The reviewer
+ran no simulation of the project. Its seven findings are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The revision's own per-run aims add up to 203 CPU minutes, and at 50 us a transistor and
+       point a macro run of 9,500 points would take 13 to 18 minutes, so the time-outs would be
+       hit again.
+     - serious
+     - The budget is taken from measured runs, not aims. A macro run took 7,800 to 8,900 points and
+       5.5 to 5.9 minutes with the machine loaded (about 40 us a transistor and point), and its
+       time-out is 20 minutes.
+     - The README's budget table and the timed ``.ci/run`` (run F3).
+   * - 48
+     - A final read of row 1 made after the second wake would be refused by the new READ rule, so
+       row_hold would find no response.
+     - serious
+     - No fault in the built sequence: the last read of row 1 is made before the power-down. A read
+       of row 1 after the second wake is now made on purpose, and the score fails the run unless
+       it is refused.
+     - Macro bench at every corner (runs MV4 and MV5), and a unit test of the score.
+   * - 49
+     - hd_inter taken between the two halves of one row cannot see a bias confined to one half:
+       with columns 0 to 7 always 1 the halves give 50 % while two real instances differ in 25 %.
+     - serious
+     - Each half's share of ones is printed, and an own row holds it within 15.8 points of 50 %,
+       the bias at which a half alone would put the distance between two instances below 45 %
+       (2p(1 - p) = 0.45).
+     - Stats bench row ``hd_inter_balance`` at tt, 16 seeds, and a unit test with one half tied
+       to 1.
+   * - 50
+     - The wake row was taken on 0101_1111, which decides faster than the single-branch
+       challenges.
+     - moderate
+     - The first wake keeps the costliest class for the energy row. The second wake evaluates
+       0101_0101, the re-evaluation compares it with its evaluation before the power-down, and
+       wake_ns is the later of the two wakes. That wake follows a power-down in which VVDD does not
+       collapse.
+     - Macro bench at ss_cold and sf_cold (run MV4): 179.9 ns at both wakes, re-evaluation 0
+       bits at all five corners.
+   * - 51
+     - The finely stepped window ended with the release half-cycle, and nothing showed that the
+       decisions ended inside it.
+     - moderate
+     - A row holds each evaluation's latest decision (the last sign change of Q - QB, or the first
+       pass beyond 80 % of VVDD) inside the window. At ss_cold one cell passed 80 % only 13.2 ns
+       after DIS, once the wordline had risen, so the marks now run from DIS until the strobe of
+       the resolve cycle.
+     - Macro row ``decision_time`` at every corner, at most 10.5 ns (ss_cold, run MV4), and
+       ``decision_step`` at most 0.43 ns.
+   * - 52
+     - The READ rule's marks were not defined for an illegal START or for repeats.
+     - moderate
+     - A row is marked only in the capture cycle of a legal START's last repeat, and a READ
+       returns that repeat's decision, as section 4 of the README says.
+     - Logic bench (run LG3): an illegal START then a READ, REPEATS then a READ, PD between them,
+       and RST_N.
+   * - 53
+     - The class correction covers the four cycles of an evaluation but not the settle cycle of
+       the wake, and holds only if the run evaluates every class.
+     - moderate
+     - The score fails the run unless all four classes are evaluated. The settle cycle's class
+       dependence is not measured. Settle charges from VDD one pull-down challenge line for each
+       pull-down bit of the challenge, so 1111_1111 charges two more lines than 0101_1111, about
+       2 x 0.15 pF x (1.8 V)^2 = 1 pJ, or 0.06 pJ per bit. It stands on the pending list.
+     - Unit test of the score with a class missing. Pending ``review_wake_settle_class``.

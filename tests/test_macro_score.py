@@ -5,13 +5,13 @@
 import numpy as np
 import pytest
 
-from mobilekey.macro_score import BenchError, cell_nodes, read_events, score
+from mobilekey.macro_score import BenchError, cell_nodes, read_events, score, sense_nodes
 
 VVDD = 1.8
 ROW0 = 0x1234
 ROW1 = 0xBEEF
-ROW1_CHALLENGE = 0xFF
-SCHEDULE = [0xFF, 0x55, 0xAA, 0x66, 0x99, 0x5F, 0xF5, 0x96]
+ROW1_CHALLENGE = 0x5F
+SCHEDULE = [0x5F, 0x55, 0xAA, 0x66, 0x99, 0xFF, 0xF5, 0x96]
 PERIOD = 20e-9
 RELEASE = 100e-9
 WAKE = 180e-9
@@ -24,24 +24,28 @@ WAKE = 180e-9
 def events_for(responses=None, reads=None, row1_reads=None, row1_response=ROW1,
                schedule=SCHEDULE, second_release=True):
     """The macro sequence with a fixed command rhythm: release at 100 ns, a
-    wake of 180 ns, 80 ns an evaluation and 40 ns a read."""
+    wake of 180 ns, 80 ns an evaluation and 40 ns a read. The wake's
+    evaluation is read once, row 1 is evaluated, and every evaluation of row
+    0 is followed by a read of row 1 and two of row 0. After a power-down the
+    second challenge is evaluated again, and a read of row 1 is refused."""
     responses = responses or [ROW0] * 8
     reads = reads or [[ROW0, ROW0]] * 8
-    row1_reads = row1_reads or [ROW1] * 17
+    row1_reads = row1_reads or [ROW1] * 9
     row1_values = iter(row1_reads)
     events = [("release", RELEASE)]
     time = RELEASE + WAKE
     events.append(("eval", time, 0, schedule[0], responses[0]))
+    time += 40e-9
+    events.append(("read", time, 0, responses[0]))
+    time += 80e-9
+    events.append(("eval", time, 1, ROW1_CHALLENGE, row1_response))
     for index in range(8):
-        if index == 1:
-            time += 80e-9
-            events.append(("eval", time, 1, ROW1_CHALLENGE, row1_response))
         if index > 0:
             time += 80e-9
             events.append(("eval", time, 0, schedule[index], responses[index]))
+        time += 40e-9
+        events.append(("read", time, 1, next(row1_values)))
         for value in reads[index]:
-            time += 40e-9
-            events.append(("read", time, 1, next(row1_values)))
             time += 40e-9
             events.append(("read", time, 0, value))
     time += 40e-9
@@ -51,7 +55,9 @@ def events_for(responses=None, reads=None, row1_reads=None, row1_response=ROW1,
         time += 140e-9
         events.append(("release", time))
         time += WAKE
-        events.append(("eval", time, 0, schedule[0], responses[0]))
+        events.append(("eval", time, 0, schedule[1], responses[1]))
+        time += 40e-9
+        events.append(("refused", time, 1))
     events.append(("done", time))
     return events
 
@@ -62,10 +68,14 @@ def times_of(events, kind, row=None):
 
 
 def waves_for(row0_by_time=None, row1_by_time=None, settled=0xFFFF, power_w=1e-3,
-              pulses=(), dips=()):
+              pulses=(), dips=(), unstrobed=(), unreset=()):
     """Rows 0 and 1 hold a pattern from each given time on; unsettled row 0
     cells sit near mid-rail. Pulses add power (start, stop, watts), dips pull
-    VVDD down at one instant (time, depth)."""
+    VVDD down at one instant (time, depth). DIS is low from mid-release of
+    every evaluation to the end of its strobe cycle, on a 0.1 ns grid. Every
+    latch regenerates in the second half of each strobe cycle, except in the
+    cycles that end at the times in unstrobed; in those that end at the times
+    in unreset it stays low from the previous strobe."""
     time = np.linspace(0, 3e-6, 30001)
     power = np.full_like(time, power_w)
     for start, stop, extra in pulses:
@@ -73,6 +83,21 @@ def waves_for(row0_by_time=None, row1_by_time=None, settled=0xFFFF, power_w=1e-3
     waves = {"time": time, "v(vdd)": np.full_like(time, 1.8),
              "i(vdd)": -power / 1.8,
              "v(xcore.vvdd)": np.full_like(time, VVDD)}
+    dis = np.full_like(time, 1.8)
+    for event in events_for():
+        if event[0] == "eval":
+            dis[(time >= event[1] - 30e-9) & (time < event[1])] = 0.0
+    waves["v(dis)"] = dis
+    set_node = np.full_like(time, VVDD)
+    for event in events_for():
+        if event[0] in ("eval", "read") and not any(abs(event[1] - t) < 1e-12 for t in unstrobed):
+            set_node[(time >= event[1] - 9.5e-9) & (time < event[1])] = 0.0
+        if any(abs(event[1] - t) < 1e-12 for t in unreset):
+            set_node[(time >= event[1] - 20e-9) & (time < event[1])] = 0.0
+    for column in range(16):
+        set_name, reset_name = sense_nodes(column)
+        waves[set_name] = set_node
+        waves[reset_name] = np.full_like(time, VVDD)
     for when, depth in dips:
         waves["v(xcore.vvdd)"][np.argmin(abs(time - when))] = VVDD - depth
     for row, patterns in ((0, row0_by_time or {0: ROW0}), (1, row1_by_time or {0: ROW1})):
@@ -138,10 +163,30 @@ def test_read_that_flips_a_cell_fails():
 
 
 def test_missing_strobe_loses_reads():
-    # the latch keeps the evaluation result, so row 1 reads return row 0 data
-    figures = score(events_for(row1_reads=[ROW0] * 17, row1_response=ROW0), waves_for())
-    same = 16 - bin(ROW0 ^ ROW1).count("1")
-    assert figures["reads_agreeing"] == 2 * 8 * same
+    # The latch keeps the last sensed value, so the response still agrees
+    # with the cells, but no strobe regenerated it
+    events = events_for()
+    row0_reads = times_of(events, "read", row=0)
+    for missing in ([row0_reads[2]], [row0_reads[2], row0_reads[5]]):
+        figures = score(events, waves_for(unstrobed=missing))
+        assert figures["reads_agreeing"] == 256 - 16 * len(missing)
+
+
+def test_latch_not_reset_loses_reads():
+    events = events_for()
+    read = times_of(events, "read", row=0)[4]
+    figures = score(events, waves_for(unreset=[read]))
+    assert figures["reads_agreeing"] == 240
+
+
+def test_scored_reads_must_be_sixteen():
+    # a read of row 1 left out leaves two reads of row 0 unscored
+    events = events_for()
+    row1_read = [index for index, event in enumerate(events)
+                 if event[0] == "read" and event[2] == 1][3]
+    del events[row1_read]
+    with pytest.raises(BenchError):
+        score(events, waves_for())
 
 
 def test_unsettled_cells_never_agree():
@@ -169,11 +214,55 @@ def test_no_correct_response_gives_no_wake():
 
 def test_reevaluation_counts_changed_bits():
     events = events_for()
-    last = events[-2]
-    events[-2] = last[:4] + (ROW0 ^ 0x0F00,)
+    index = max(number for number, event in enumerate(events) if event[0] == "eval")
+    last = events[index]
+    events[index] = last[:4] + (ROW0 ^ 0x0F00,)
     figures = score(events, waves_for({0: ROW0, last[1] - 30e-9: ROW0 ^ 0x0F00}))
     assert figures["reevaluation_diff_bits"] == 4
     assert "wake_second_ns" in figures
+
+
+def test_reevaluation_needs_the_challenge_before():
+    events = events_for()
+    index = max(number for number, event in enumerate(events) if event[0] == "eval")
+    events[index] = events[index][:3] + (0x69,) + events[index][4:]
+    with pytest.raises(BenchError):
+        score(events, waves_for())
+
+
+def test_wake_is_the_later_of_the_two():
+    for first, second in ((170e-9, 180e-9), (180e-9, 170e-9)):
+        events = events_for()
+        releases = [index for index, event in enumerate(events) if event[0] == "release"]
+        for index, wake in zip(releases, (first, second)):
+            events[index] = ("release", events[index][1] + WAKE - wake)
+        figures = score(events, waves_for())
+        assert figures["wake_ns"] == pytest.approx(180.0)
+        assert figures["wake_first_ns"] == pytest.approx(first * 1e9)
+        assert figures["wake_second_ns"] == pytest.approx(second * 1e9)
+
+
+def test_wrong_second_wake_gives_no_wake():
+    events = events_for()
+    index = max(number for number, event in enumerate(events) if event[0] == "eval")
+    events[index] = events[index][:4] + (0x0000,)
+    figures = score(events, waves_for())
+    assert "wake_ns" not in figures
+    assert figures["wake_first_ns"] == pytest.approx(180.0)
+
+
+def test_read_after_the_second_wake_must_be_refused():
+    events = events_for()
+    index = next(number for number, event in enumerate(events) if event[0] == "refused")
+    events[index] = ("read", events[index][1], 1, ROW1)
+    with pytest.raises(BenchError):
+        score(events, waves_for())
+
+
+def test_every_class_must_be_evaluated():
+    schedule = [0x5F, 0x55, 0xAA, 0x66, 0x99, 0x5F, 0xF5, 0x96]
+    with pytest.raises(BenchError):
+        score(events_for(schedule=schedule), waves_for())
 
 
 # ------------------------------------------------------------------------------
@@ -181,9 +270,8 @@ def test_reevaluation_counts_changed_bits():
 # ------------------------------------------------------------------------------
 
 def test_row1_read_worst_either_order():
-    # only reads after the evaluation of row 1 count, the first two do not
     for early, late in ((0x7, 0x1), (0x1, 0x7)):
-        values = [ROW1 ^ 0xFFFF] * 2 + [ROW1] * 15
+        values = [ROW1] * 9
         values[4] = ROW1 ^ early
         values[-1] = ROW1 ^ late
         figures = score(events_for(row1_reads=values), waves_for())
@@ -192,9 +280,9 @@ def test_row1_read_worst_either_order():
 
 def test_row1_read_follows_a_collapsed_row():
     # every later row 0 evaluation re-resolves row 1 to another pattern
-    events = events_for(row1_reads=[ROW1] * 2 + [0x00FF] * 15)
-    row1_evaluation = times_of(events, "eval", row=1)[0]
-    waves = waves_for(row1_by_time={0: ROW1, row1_evaluation + 40e-9: 0x00FF})
+    events = events_for(row1_reads=[ROW1] + [0x00FF] * 8)
+    second_row0_evaluation = times_of(events, "eval", row=0)[1]
+    waves = waves_for(row1_by_time={0: ROW1, second_row0_evaluation: 0x00FF})
     figures = score(events, waves)
     assert figures["row1_read_diff_bits"] == bin(ROW1 ^ 0x00FF).count("1")
     assert figures["reads_agreeing"] == 256
@@ -238,10 +326,29 @@ def test_evaluation_energy_by_class_either_order():
         assert figures["energy_eval_up1_down2_pj"] == pytest.approx(80, rel=1e-2)
 
 
-def test_energy_needs_the_costliest_class_first():
-    schedule = [0x55] + SCHEDULE[1:]
+def test_energy_stands_on_the_costliest_class_either_order():
+    # 0101_0101 is evaluated at the first wake only. A 10 pJ pulse in the
+    # capture cycle of 1111_1111 makes that class costliest and is added to
+    # the row, one in the capture cycle of the wake's evaluation lies inside
+    # the window itself: the row is the same either way.
+    schedule = [0x55, 0x5F, 0xAA, 0x66, 0x99, 0xFF, 0xF5, 0x96]
+    events = events_for(schedule=schedule)
+    valid = {event[3]: event[1] for event in events if event[0] == "eval" and event[2] == 0}
+    first = times_of(events, "eval", row=0)[0]
+    base = 1e-3 * 240e-9 / 16 * 1e12
+    for when, shortfall in ((valid[0xFF], 10.0), (first, 0.0)):
+        pulse = [(when + 5e-9, when + 15e-9, 1e-3)]
+        figures = score(events, waves_for(pulses=pulse))
+        assert figures["energy_class_shortfall_pj"] == pytest.approx(shortfall, abs=0.3)
+        assert figures["energy_pj_per_bit"] == pytest.approx(base + 10.0 / 16, abs=0.02)
+
+
+def test_energy_read_must_be_of_the_evaluated_row():
+    events = events_for()
+    first_read = next(index for index, event in enumerate(events) if event[0] == "read")
+    events[first_read] = ("read", events[first_read][1], 1, ROW1)
     with pytest.raises(BenchError):
-        score(events_for(schedule=schedule), waves_for())
+        score(events, waves_for())
 
 
 # ------------------------------------------------------------------------------
@@ -267,6 +374,99 @@ def test_lowest_supply_covers_the_settle_cycle():
     figures = score(events, waves_for(dips=[(wake - 70e-9, 0.2), (wake - 90e-9, 0.4)]))
     assert figures["vvdd_release_min_up2_v"] == pytest.approx(VVDD - 0.2)
     assert figures["vvdd_release_min_up1_v"] == pytest.approx(VVDD)
+
+
+# ------------------------------------------------------------------------------
+# Time step through the decisions
+# ------------------------------------------------------------------------------
+
+def thinned(waves, start, stop):
+    """The run with every time point strictly between start and stop removed,
+    both rounded to the 0.1 ns grid."""
+    start, stop = (round(value / 1e-10) * 1e-10 for value in (start, stop))
+    keep = (waves["time"] <= start + 1e-14) | (waves["time"] >= stop - 1e-14)
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def test_decision_step_known():
+    figures = score(events_for(), waves_for())
+    assert figures["decision_step_max_ns"] == pytest.approx(0.1)
+    assert figures["time_points"] == 30001
+
+
+def test_decision_step_worst_window_either_order():
+    events = events_for()
+    evaluations = times_of(events, "eval", row=0)
+    first, second = evaluations[1] - 30e-9, evaluations[4] - 30e-9
+    for first_gap, second_gap in ((0.6e-9, 0.3e-9), (0.3e-9, 0.6e-9)):
+        waves = thinned(waves_for(), first + 4e-9, first + 4e-9 + first_gap)
+        waves = thinned(waves, second + 8e-9, second + 8e-9 + second_gap)
+        figures = score(events, waves)
+        assert figures["decision_step_max_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_decision_step_ignores_coarse_steps_elsewhere():
+    events = events_for()
+    release = times_of(events, "eval", row=0)[1] - 30e-9
+    strobe = times_of(events, "read")[3] - 10e-9
+    waves = thinned(waves_for(), release - 6e-9, release - 1e-9)
+    waves = thinned(waves, release + 20e-9, release + 22e-9)
+    waves = thinned(waves, strobe, strobe + 2e-9)
+    assert score(events, waves)["decision_step_max_ns"] == pytest.approx(0.1)
+
+
+def late_decision(waves, release, column, turn, apart):
+    """Column of row 0 balanced from 'release', turning over at 'turn' and
+    apart by the full supply from 'apart' (delays after the release)."""
+    time = waves["time"]
+    q_name, qb_name = cell_nodes(column, 0)
+    balanced = (time >= release) & (time < release + turn)
+    turning = (time >= release + turn) & (time < release + apart)
+    waves[q_name][balanced], waves[qb_name][balanced] = 0.89, 0.9
+    waves[q_name][turning], waves[qb_name][turning] = 0.95, 0.9
+
+
+def test_decision_time_known_either_order():
+    events = events_for()
+    evaluations = times_of(events, "eval", row=0)
+    first, second = evaluations[1] - 30e-9, evaluations[4] - 30e-9
+    for first_apart, second_apart in ((4e-9, 2e-9), (2e-9, 4e-9)):
+        waves = waves_for()
+        late_decision(waves, first, 3, 1e-9, first_apart)
+        late_decision(waves, second, 5, 1.5e-9, second_apart)
+        figures = score(events, waves)
+        assert figures["decision_time_max_ns"] == pytest.approx(4.0, abs=0.11)
+
+
+def test_decision_time_counts_a_late_turn():
+    events = events_for()
+    release = times_of(events, "eval", row=0)[2] - 30e-9
+    waves = waves_for()
+    late_decision(waves, release, 7, 6e-9, 6.5e-9)
+    assert score(events, waves)["decision_time_max_ns"] == pytest.approx(6.5, abs=0.11)
+
+
+def test_undecided_cell_takes_the_whole_span():
+    events = events_for()
+    evaluation = times_of(events, "eval", row=0)[2]
+    waves = waves_for()
+    late_decision(waves, evaluation - 30e-9, 7, 1e-9, 31e-9)
+    figures = score(events, waves)
+    assert figures["decision_time_max_ns"] == pytest.approx(29.8, abs=0.11)
+
+
+def test_decision_step_needs_a_release():
+    waves = waves_for()
+    waves["v(dis)"] = np.full_like(waves["time"], 1.8)
+    with pytest.raises(BenchError):
+        score(events_for(), waves)
+
+
+def test_decision_step_needs_the_release_vector():
+    waves = waves_for()
+    del waves["v(dis)"]
+    with pytest.raises(KeyError):
+        score(events_for(), waves)
 
 
 # ------------------------------------------------------------------------------

@@ -14,7 +14,8 @@ module mobilekey_macro_host (
     output logic        PRE,
     output logic        DIS_N,
     output logic        SAE,
-    output logic        RAIL
+    output logic        RAIL,
+    output logic        STEP
 );
 
     // ---------------------------------------------------------------------------
@@ -58,19 +59,46 @@ module mobilekey_macro_host (
     assign RAIL    = ready & rail;
 
     // ---------------------------------------------------------------------------
+    // Time points of the analog solver
+    // ---------------------------------------------------------------------------
+
+    // The deck's maximum step is 2 ns. STEP toggles every 0.8 ns from the
+    // fall of DIS until the strobe of the resolve cycle, while the cells
+    // decide; at SS, 1.62 V, -40 C a cell can turn over 8 ns after DIS and
+    // reach full swing only once the wordline rises. The solver cuts its step
+    // to a tenth after each breakpoint of the bridge and at most doubles it
+    // from there, so no step there exceeds about 0.45 ns. Marks every 0.5 ns
+    // would cost half as many points again.
+    localparam real STEP_NS = 0.8;
+    localparam int  RELEASE_STEPS = 26;
+
+    logic step_toggle = 1'b0;
+    assign STEP = step_toggle;
+
+    task automatic mark(input int steps);
+        repeat (steps) begin
+            #(STEP_NS);
+            step_toggle = !step_toggle;
+        end
+    endtask
+
+    always @(negedge dis) if (ready) mark(RELEASE_STEPS);
+
+    // ---------------------------------------------------------------------------
     // Command sequence
     // ---------------------------------------------------------------------------
 
-    // Two pull-up branches per side first, the costliest class for the energy
+    // The wake evaluates the class that measures costliest, two pull-up and
+    // one pull-down branch per side
     localparam int CHALLENGES = 8;
     logic [7:0] schedule [CHALLENGES] = '{
-        8'b1111_1111, 8'b0101_0101, 8'b1010_1010, 8'b0110_0110,
-        8'b1001_1001, 8'b0101_1111, 8'b1111_0101, 8'b1001_0110
+        8'b0101_1111, 8'b0101_0101, 8'b1010_1010, 8'b0110_0110,
+        8'b1001_1001, 8'b1111_1111, 8'b1111_0101, 8'b1001_0110
     };
 
     // Row 1 takes the costliest class as well, so that class is also
     // evaluated once after a read and not only after a wake
-    localparam logic [7:0] ROW1_CHALLENGE = 8'b1111_1111;
+    localparam logic [7:0] ROW1_CHALLENGE = 8'b0101_1111;
 
     // PD is released this long after a rising edge (make wake-offsets)
 `ifndef RELEASE_OFFSET
@@ -79,7 +107,6 @@ module mobilekey_macro_host (
 
     integer log_file;
     real    release_offset = `RELEASE_OFFSET;
-    integer down_cycles = 4;
 
     task automatic log_result(input string kind, input logic [2:0] which, input logic [7:0] value);
         if (kind == "eval")
@@ -92,7 +119,7 @@ module mobilekey_macro_host (
     endtask
 
     // Release just after a rising edge, with the first START already waiting
-    task automatic wake(input logic [7:0] value);
+    task automatic wake(input integer down_cycles, input logic [7:0] value);
         repeat (down_cycles) @(posedge CLK);
         #(release_offset);
         log_result("release", 3'd0, 8'd0);
@@ -132,12 +159,27 @@ module mobilekey_macro_host (
         log_result("read", which, 8'd0);
     endtask
 
-    // Row 1 before every row 0 read, so a missing strobe cannot agree
-    task automatic read_pairs();
-        repeat (2) begin
-            read_row(3'd1);
-            read_row(3'd0);
-        end
+    // Row 1 once after each evaluation of row 0, which must keep its own
+    // evaluation, then row 0 twice
+    task automatic read_rows();
+        read_row(3'd1);
+        read_row(3'd0);
+        read_row(3'd0);
+    endtask
+
+    // A row not evaluated since the wake must be refused
+    task automatic read_refused(input logic [2:0] which);
+        wait (!busy);
+        @(negedge CLK);
+        row  = which;
+        read = 1'b1;
+        @(posedge valid or posedge error);
+        read = 1'b0;
+        if (error)
+            $fdisplay(log_file, "refused %0.3f %0d", $realtime, which);
+        else
+            log_result("read", which, 8'd0);
+        $fflush(log_file);
     endtask
 
     // PD from a powered state: the sequencer isolates first, then sleeps
@@ -156,20 +198,26 @@ module mobilekey_macro_host (
         #0.4 ready = 1'b1;
         #1   rst_n = 1'b1;
 
-        wake(schedule[0]);
-        read_pairs();
+        // Wake, evaluation and one read make the energy window
+        wake(1, schedule[0]);
+        read_row(3'd0);
 
-        // Row 1 gets its own evaluation, which every later read of row 1 must return
+        // Row 1 gets its own evaluation before any read of it, which every
+        // later read of row 1 must return
         evaluate(3'd1, ROW1_CHALLENGE);
+        read_rows();
 
         for (int index = 1; index < CHALLENGES; index++) begin
             evaluate(3'd0, schedule[index]);
-            read_pairs();
+            read_rows();
         end
         read_row(3'd1);
 
+        // The single-branch challenge, slowest to decide, after the second
+        // wake, against its evaluation before the power-down
         power_down();
-        wake(schedule[0]);
+        wake(4, schedule[1]);
+        read_refused(3'd1);
         wait (!busy);
         log_result("done", 3'd0, 8'd0);
         $fclose(log_file);

@@ -247,3 +247,31 @@ raw responses gave one word (at 255 steps, 0x18F3 and 0x8000 both gave 0xD141). 
 of a 32-bit LFSR seeded from 16 bits avoids this. RESPONSE is now 32 bits wide and carries the
 whole state, which every step maps one to one, and the logic bench checks rank 16 at every step
 count (run LG2, RTL).
+
+## 28. Macro runs cut by their time-out
+
+A clean clone of the design of run S4 ran `.ci/run` for 92 minutes on an 8-core machine and ended
+SIGNOFF FAIL, because every macro run hit its 20-minute time-out. A macro run there took about 20
+minutes with all cores busy, against 12.9 minutes on the machine that had set the time-out. On
+this machine the same deck took 12.3 minutes a run with 14,242 time points at tt (run B0), about
+50 us per transistor and time point. The points, not the devices, were the cost. A study of
+400 ns of the deck (runs MT1) showed where they came from.
+
+| Change, 400 ns at tt, seed 1 | Time points | Effect |
+|---|---|---|
+| as run S4, 0.5 ns maximum step | 2,224 | |
+| maximum step 2 ns | 1,803 | the first evaluation unchanged, 1 of the 16 row 1 cells that the settle cycle resolves changed |
+| device bypass on top | 1,805 | 13 to 26 % less time a point, every decision as without it |
+| clock made in the co-simulation, 0.5 ns step | 1,689 | 24 % fewer points; 5 of 16 decisions of the first evaluation changed |
+| marks every 0.5 ns through each release, 2 ns elsewhere | 1,754 | the solver cuts its step to a tenth after every mark, 143 points a window |
+| marks every 1 ns, 2 ns elsewhere | 1,679 | 105 points a window, largest step 0.53 ns after the DIS edge |
+| trtol 7 for the XSPICE deck | 805 | one decision of 16 changed, not kept |
+
+The decisions that moved with the clock did so because the control edges moved by 12 ps against
+the solver's time grid, not because the step grew. They are cells that the 0.5 ns step does not
+converge, the case that the next revision of the benches takes up. The macro now makes its clock
+in the co-simulation, runs a 2 ns maximum step with device bypass, and marks every release from
+the fall of DIS with breakpoints 0.8 ns apart, which keeps every step there at 0.43 ns or less.
+The sequence lost the 16 reads of row 1 that only guarded the reads of row 0, whose strobes are
+now checked directly, and it runs for 2,220 ns instead of 2,560. A run takes about 7,800 time
+points and 5.5 minutes with the machine loaded (run MV2).
