@@ -1,42 +1,71 @@
-mobilekey stats bench: two rows, 25 challenges at three supply and temperature points
+mobilekey stats bench: one row of 16 cells, 25 challenges at three supply and temperature points
 * ==============================================================================
-* stats.sp -- response statistics of two independent rows
+* stats.sp -- response statistics of one row
 * ==============================================================================
 
 .param vsupply = {vdd}
 .include benches/stats_stimulus.inc
 
 * ------------------------------------------------------------------------------
-* Sense amplifier input load
+* Loads of the bench
 * ------------------------------------------------------------------------------
+
+* Devices that only load a net are merged into one device of the summed width,
+* with nf keeping each finger at the width of the devices it stands for, so
+* gate and junction capacitance stay those of the separate devices. The cells,
+* precharge stages, sense inputs and drivers keep their own devices and their
+* own mismatch draws.
 
 * The input devices of mobilekey_sense_amp with the strobe low. X, Y and the
 * PMOS tail sit at VVDD through the reset devices and the on tail stops, so
-* they are tied there. The latch behind them loads no bitline and is left out
-* to keep the run short.
+* they are tied there. The latch behind them loads no bitline and is left out.
+* The two common-mode sinks share all four nets and are one device.
 .subckt stats_sense_input BL BLB VVDD VSS
-xtail    TAIL  VSS   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-xin_bl   VVDD  BL    TAIL  VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
-xin_blb  VVDD  BLB   TAIL  VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
-xsink_x  VVDD  VVDD  TAIL  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsink_y  VVDD  VVDD  TAIL  VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpin_bl  VVDD  BL    VVDD  VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
-xpin_blb VVDD  BLB   VVDD  VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58
+xtail    TAIL  VSS   VSS   VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.15      ad=0.58   as=0.58   pd=4.58 ps=4.58  $ tail, strobe low
+xin_bl   VVDD  BL    TAIL  VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.5       ad=0.58   as=0.58   pd=4.58 ps=4.58  $ NMOS input pair
+xin_blb  VVDD  BLB   TAIL  VSS   sky130_fd_pr__nfet_01v8     w=2    l=0.5       ad=0.58   as=0.58   pd=4.58 ps=4.58
+xsink    VVDD  VVDD  TAIL  VSS   sky130_fd_pr__nfet_01v8     w=0.84 l=1    nf=2 ad=0.2436 as=0.2436 pd=2.84 ps=2.84  $ both sinks
+xpin_bl  VVDD  BL    VVDD  VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5       ad=0.58   as=0.58   pd=4.58 ps=4.58  $ PMOS input pair
+xpin_blb VVDD  BLB   VVDD  VVDD  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5       ad=0.58   as=0.58   pd=4.58 ps=4.58
 .ends stats_sense_input
 
+* Off access devices on the bitlines of one column: those of mobilekey_column_load
+* (three of the six lumped cells hold each state) and the cell of the unselected
+* tile row, which holds its high node on BL. Odd columns swap BL and BLB.
+.subckt stats_column_load BL BLB VVDD VSS
+xbl_high  BL   VSS  VVDD VSS  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15  ad=0.4872 as=0.4872 pd=5.680 ps=5.680  $ three lumped cells and the tile row
+xbl_low   BL   VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=4.260 ps=4.260  $ three lumped cells
+xblb_high BLB  VSS  VVDD VSS  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.3654 as=0.3654 pd=4.260 ps=4.260  $ three lumped cells
+xblb_low  BLB  VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=1.68 l=0.15  ad=0.4872 as=0.4872 pd=5.680 ps=5.680  $ three lumped cells and the tile row
+.ends stats_column_load
+
+* Challenge gates and latch leakage of the 16 column loads of a row, as in
+* mobilekey_column_load, one device of 16 fingers for each
+.subckt stats_row_load CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD VSS
+xgate_pa0  VVDD CPA0 VVDD VVDD sky130_fd_pr__pfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32  $ 16 columns of six cells
+xgate_pa1  VVDD CPA1 VVDD VVDD sky130_fd_pr__pfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xgate_pb0  VVDD CPB0 VVDD VVDD sky130_fd_pr__pfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xgate_pb1  VVDD CPB1 VVDD VVDD sky130_fd_pr__pfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xgate_na0  VSS  CNA0 VSS  VSS  sky130_fd_pr__nfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xgate_na1  VSS  CNA1 VSS  VSS  sky130_fd_pr__nfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xgate_nb0  VSS  CNB0 VSS  VSS  sky130_fd_pr__nfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xgate_nb1  VSS  CNB1 VSS  VSS  sky130_fd_pr__nfet_01v8  w=40.32 l=0.15 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+xleak_n    VVDD VSS  VSS  VSS  sky130_fd_pr__nfet_01v8  w=40.32 l=0.30 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32  $ off branches of 96 held cells
+xleak_p    VSS  VVDD VVDD VVDD sky130_fd_pr__pfet_01v8  w=40.32 l=0.30 nf=16  ad=11.6928 as=11.6928 pd=136.32 ps=136.32
+.ends stats_row_load
+
 * ------------------------------------------------------------------------------
-* Supplies and headers
+* Supply and header
 * ------------------------------------------------------------------------------
 
-* Each row has the header, challenge drivers and control drivers of a macro
-* of its own, so every driver carries one macro's load
+* The row has a macro's header and drivers, and every bench buffer feeds this
+* row's drivers alone, as the sequencer's outputs do in the macro bench
 
 VDD     vdd     0  {vsupply}
 VBENCH  vbench  0  {vsupply}
 VSLEEP  sleep_s 0  0
 XBSLEEP sleep_s 0 0 vbench vbench sleep  sky130_fd_sc_hd__buf_1
-XHEADERA vdd vvdd  sleep 0  mobilekey_header
-XHEADERB vdd vvddb sleep 0  mobilekey_header
+XHEADER vdd vvdd sleep 0  mobilekey_header
 
 * ------------------------------------------------------------------------------
 * Challenge and wordline drivers
@@ -50,319 +79,139 @@ XBLINE4 line4_s 0 0 vbench vbench line4 sky130_fd_sc_hd__buf_1
 XBLINE5 line5_s 0 0 vbench vbench line5 sky130_fd_sc_hd__buf_1
 XBLINE6 line6_s 0 0 vbench vbench line6 sky130_fd_sc_hd__buf_1
 XBLINE7 line7_s 0 0 vbench vbench line7 sky130_fd_sc_hd__buf_1
-XLINE0A  line0  cpa0        open_cn0    vdd 0  mobilekey_challenge_driver
-XLINE0B  line0  cpa0_b      open_cn0_b  vdd 0  mobilekey_challenge_driver
-XLINE1A  line1  cpa1        open_cn1    vdd 0  mobilekey_challenge_driver
-XLINE1B  line1  cpa1_b      open_cn1_b  vdd 0  mobilekey_challenge_driver
-XLINE2A  line2  cpb0        open_cn2    vdd 0  mobilekey_challenge_driver
-XLINE2B  line2  cpb0_b      open_cn2_b  vdd 0  mobilekey_challenge_driver
-XLINE3A  line3  cpb1        open_cn3    vdd 0  mobilekey_challenge_driver
-XLINE3B  line3  cpb1_b      open_cn3_b  vdd 0  mobilekey_challenge_driver
-XLINE4A  line4  open_cp4    cna0        vdd 0  mobilekey_challenge_driver
-XLINE4B  line4  open_cp4_b  cna0_b      vdd 0  mobilekey_challenge_driver
-XLINE5A  line5  open_cp5    cna1        vdd 0  mobilekey_challenge_driver
-XLINE5B  line5  open_cp5_b  cna1_b      vdd 0  mobilekey_challenge_driver
-XLINE6A  line6  open_cp6    cnb0        vdd 0  mobilekey_challenge_driver
-XLINE6B  line6  open_cp6_b  cnb0_b      vdd 0  mobilekey_challenge_driver
-XLINE7A  line7  open_cp7    cnb1        vdd 0  mobilekey_challenge_driver
-XLINE7B  line7  open_cp7_b  cnb1_b      vdd 0  mobilekey_challenge_driver
+XLINE0  line0  cpa0 open_cn0    vdd 0  mobilekey_challenge_driver
+XLINE1  line1  cpa1 open_cn1    vdd 0  mobilekey_challenge_driver
+XLINE2  line2  cpb0 open_cn2    vdd 0  mobilekey_challenge_driver
+XLINE3  line3  cpb1 open_cn3    vdd 0  mobilekey_challenge_driver
+XLINE4  line4  open_cp4 cna0    vdd 0  mobilekey_challenge_driver
+XLINE5  line5  open_cp5 cna1    vdd 0  mobilekey_challenge_driver
+XLINE6  line6  open_cp6 cnb0    vdd 0  mobilekey_challenge_driver
+XLINE7  line7  open_cp7 cnb1    vdd 0  mobilekey_challenge_driver
 XBSEL   sel_s 0 0 vbench vbench sel  sky130_fd_sc_hd__buf_1
-XWLA    sel wla vdd 0  mobilekey_wordline_driver
-XWLB    sel wlb vdd 0  mobilekey_wordline_driver
+XWL     sel wl vdd 0  mobilekey_wordline_driver
 
 * ------------------------------------------------------------------------------
-* Control drivers and row rails
+* Control drivers and row rail
 * ------------------------------------------------------------------------------
 
 XBDIS   dis_s   0 0 vbench vbench dis_in   sky130_fd_sc_hd__buf_1
 XBPRE   pre_b_s 0 0 vbench vbench pre_b_in sky130_fd_sc_hd__buf_1
 XBRAIL  rail_s  0 0 vbench vbench rail_in  sky130_fd_sc_hd__buf_1
-XCTLDISA  dis_in   dis         vdd 0  mobilekey_control_driver
-XCTLPREA  pre_b_in dis   pre_b   vdd 0  mobilekey_precharge_driver
-XCTLRAILA rail_in  rail        vdd 0  mobilekey_control_driver
-XCTLDISB  dis_in   dis_b       vdd 0  mobilekey_control_driver
-XCTLPREB  pre_b_in dis_b pre_b_b vdd 0  mobilekey_precharge_driver
-XCTLRAILB rail_in  rail_b      vdd 0  mobilekey_control_driver
-XRAILA  sel rail   vpua vdd vvdd  0  mobilekey_rail_driver
-XRAILB  sel rail_b vpub vdd vvddb 0  mobilekey_rail_driver
-CWVPUA  vpua 0  20f
-CWVPUB  vpub 0  20f
+XCTLDIS   dis_in   dis        vdd 0  mobilekey_control_driver
+XCTLPRE   pre_b_in dis  pre_b vdd 0  mobilekey_precharge_driver
+XCTLRAIL  rail_in  rail       vdd 0  mobilekey_control_driver
+XRAIL   sel rail vpu vdd vvdd 0  mobilekey_rail_driver
+CWVPU   vpu 0  20f
 
 * ------------------------------------------------------------------------------
-* Row A
+* Row
 * ------------------------------------------------------------------------------
 
-XACELL0  bla0  blba0  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL1  bla1  blba1  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL2  bla2  blba2  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL3  bla3  blba3  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL4  bla4  blba4  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL5  bla5  blba5  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL6  bla6  blba6  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL7  bla7  blba7  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL8  bla8  blba8  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL9  bla9  blba9  wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL10 bla10 blba10 wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL11 bla11 blba11 wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL12 bla12 blba12 wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL13 bla13 blba13 wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL14 bla14 blba14 wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XACELL15 bla15 blba15 wla vpua cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XALOAD0  bla0  blba0  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD1  bla1  blba1  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD2  bla2  blba2  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD3  bla3  blba3  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD4  bla4  blba4  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD5  bla5  blba5  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD6  bla6  blba6  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD7  bla7  blba7  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD8  bla8  blba8  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD9  bla9  blba9  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD10 bla10 blba10 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD11 bla11 blba11 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD12 bla12 blba12 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD13 bla13 blba13 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD14 bla14 blba14 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XALOAD15 bla15 blba15 cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_load
-XAPRE0   bla0  blba0  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE1   bla1  blba1  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE2   bla2  blba2  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE3   bla3  blba3  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE4   bla4  blba4  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE5   bla5  blba5  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE6   bla6  blba6  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE7   bla7  blba7  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE8   bla8  blba8  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE9   bla9  blba9  pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE10  bla10 blba10 pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE11  bla11 blba11 pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE12  bla12 blba12 pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE13  bla13 blba13 pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE14  bla14 blba14 pre_b dis rail vvdd 0  mobilekey_precharge
-XAPRE15  bla15 blba15 pre_b dis rail vvdd 0  mobilekey_precharge
-* sense amplifier inputs
-XASENSE0   bla0   blba0   vvdd 0  stats_sense_input
-XASENSE1   bla1   blba1   vvdd 0  stats_sense_input
-XASENSE2   bla2   blba2   vvdd 0  stats_sense_input
-XASENSE3   bla3   blba3   vvdd 0  stats_sense_input
-XASENSE4   bla4   blba4   vvdd 0  stats_sense_input
-XASENSE5   bla5   blba5   vvdd 0  stats_sense_input
-XASENSE6   bla6   blba6   vvdd 0  stats_sense_input
-XASENSE7   bla7   blba7   vvdd 0  stats_sense_input
-XASENSE8   bla8   blba8   vvdd 0  stats_sense_input
-XASENSE9   bla9   blba9   vvdd 0  stats_sense_input
-XASENSE10  bla10  blba10  vvdd 0  stats_sense_input
-XASENSE11  bla11  blba11  vvdd 0  stats_sense_input
-XASENSE12  bla12  blba12  vvdd 0  stats_sense_input
-XASENSE13  bla13  blba13  vvdd 0  stats_sense_input
-XASENSE14  bla14  blba14  vvdd 0  stats_sense_input
-XASENSE15  bla15  blba15  vvdd 0  stats_sense_input
+* Every cell is its own instance, so each draws its own mismatch. Columns 0 to 7
+* and 8 to 15 are scored as two independent 8-bit instances.
+XCELL0   bl0   blb0   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL1   bl1   blb1   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL2   bl2   blb2   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL3   bl3   blb3   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL4   bl4   blb4   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL5   bl5   blb5   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL6   bl6   blb6   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL7   bl7   blb7   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL8   bl8   blb8   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL9   bl9   blb9   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL10  bl10  blb10  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL11  bl11  blb11  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL12  bl12  blb12  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL13  bl13  blb13  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL14  bl14  blb14  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL15  bl15  blb15  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
 
-* access devices of the unselected tile row, holding alternate states
-XAHOLDH0   bla0    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL0   blba0   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH1   blba1   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL1   bla1    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH2   bla2    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL2   blba2   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH3   blba3   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL3   bla3    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH4   bla4    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL4   blba4   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH5   blba5   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL5   bla5    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH6   bla6    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL6   blba6   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH7   blba7   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL7   bla7    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH8   bla8    0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL8   blba8   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH9   blba9   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL9   bla9    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH10  bla10   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL10  blba10  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH11  blba11  0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL11  bla11   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH12  bla12   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL12  blba12  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH13  blba13  0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL13  bla13   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH14  bla14   0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL14  blba14  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDH15  blba15  0 vvdd 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAHOLDL15  bla15   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* column loads; the unselected tile row holds alternate states
+XLOAD0   bl0   blb0   vvdd 0  stats_column_load
+XLOAD1   blb1   bl1   vvdd 0  stats_column_load
+XLOAD2   bl2   blb2   vvdd 0  stats_column_load
+XLOAD3   blb3   bl3   vvdd 0  stats_column_load
+XLOAD4   bl4   blb4   vvdd 0  stats_column_load
+XLOAD5   blb5   bl5   vvdd 0  stats_column_load
+XLOAD6   bl6   blb6   vvdd 0  stats_column_load
+XLOAD7   blb7   bl7   vvdd 0  stats_column_load
+XLOAD8   bl8   blb8   vvdd 0  stats_column_load
+XLOAD9   blb9   bl9   vvdd 0  stats_column_load
+XLOAD10  bl10  blb10  vvdd 0  stats_column_load
+XLOAD11  blb11  bl11  vvdd 0  stats_column_load
+XLOAD12  bl12  blb12  vvdd 0  stats_column_load
+XLOAD13  blb13  bl13  vvdd 0  stats_column_load
+XLOAD14  bl14  blb14  vvdd 0  stats_column_load
+XLOAD15  blb15  bl15  vvdd 0  stats_column_load
+XROWLOAD  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  stats_row_load
+
+* precharge and sense amplifier inputs
+XPRE0    bl0   blb0   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE1    bl1   blb1   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE2    bl2   blb2   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE3    bl3   blb3   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE4    bl4   blb4   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE5    bl5   blb5   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE6    bl6   blb6   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE7    bl7   blb7   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE8    bl8   blb8   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE9    bl9   blb9   pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE10   bl10  blb10  pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE11   bl11  blb11  pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE12   bl12  blb12  pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE13   bl13  blb13  pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE14   bl14  blb14  pre_b dis rail vvdd 0  mobilekey_precharge
+XPRE15   bl15  blb15  pre_b dis rail vvdd 0  mobilekey_precharge
+XSENSE0   bl0   blb0   vvdd 0  stats_sense_input
+XSENSE1   bl1   blb1   vvdd 0  stats_sense_input
+XSENSE2   bl2   blb2   vvdd 0  stats_sense_input
+XSENSE3   bl3   blb3   vvdd 0  stats_sense_input
+XSENSE4   bl4   blb4   vvdd 0  stats_sense_input
+XSENSE5   bl5   blb5   vvdd 0  stats_sense_input
+XSENSE6   bl6   blb6   vvdd 0  stats_sense_input
+XSENSE7   bl7   blb7   vvdd 0  stats_sense_input
+XSENSE8   bl8   blb8   vvdd 0  stats_sense_input
+XSENSE9   bl9   blb9   vvdd 0  stats_sense_input
+XSENSE10  bl10  blb10  vvdd 0  stats_sense_input
+XSENSE11  bl11  blb11  vvdd 0  stats_sense_input
+XSENSE12  bl12  blb12  vvdd 0  stats_sense_input
+XSENSE13  bl13  blb13  vvdd 0  stats_sense_input
+XSENSE14  bl14  blb14  vvdd 0  stats_sense_input
+XSENSE15  bl15  blb15  vvdd 0  stats_sense_input
 
 * wire estimate, 5 fF a bitline
-CAWBL0    bla0     0  5f
-CAWBLB0   blba0     0  5f
-CAWBL1    bla1     0  5f
-CAWBLB1   blba1     0  5f
-CAWBL2    bla2     0  5f
-CAWBLB2   blba2     0  5f
-CAWBL3    bla3     0  5f
-CAWBLB3   blba3     0  5f
-CAWBL4    bla4     0  5f
-CAWBLB4   blba4     0  5f
-CAWBL5    bla5     0  5f
-CAWBLB5   blba5     0  5f
-CAWBL6    bla6     0  5f
-CAWBLB6   blba6     0  5f
-CAWBL7    bla7     0  5f
-CAWBLB7   blba7     0  5f
-CAWBL8    bla8     0  5f
-CAWBLB8   blba8     0  5f
-CAWBL9    bla9     0  5f
-CAWBLB9   blba9     0  5f
-CAWBL10   bla10    0  5f
-CAWBLB10  blba10    0  5f
-CAWBL11   bla11    0  5f
-CAWBLB11  blba11    0  5f
-CAWBL12   bla12    0  5f
-CAWBLB12  blba12    0  5f
-CAWBL13   bla13    0  5f
-CAWBLB13  blba13    0  5f
-CAWBL14   bla14    0  5f
-CAWBLB14  blba14    0  5f
-CAWBL15   bla15    0  5f
-CAWBLB15  blba15    0  5f
-
-* ------------------------------------------------------------------------------
-* Row B
-* ------------------------------------------------------------------------------
-
-XBCELL0  blb0  blbb0  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL1  blb1  blbb1  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL2  blb2  blbb2  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL3  blb3  blbb3  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL4  blb4  blbb4  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL5  blb5  blbb5  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL6  blb6  blbb6  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL7  blb7  blbb7  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL8  blb8  blbb8  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL9  blb9  blbb9  wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL10 blb10 blbb10 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL11 blb11 blbb11 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL12 blb12 blbb12 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL13 blb13 blbb13 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL14 blb14 blbb14 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBCELL15 blb15 blbb15 wlb vpub cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_bitcell
-XBLOAD0  blb0  blbb0  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD1  blb1  blbb1  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD2  blb2  blbb2  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD3  blb3  blbb3  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD4  blb4  blbb4  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD5  blb5  blbb5  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD6  blb6  blbb6  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD7  blb7  blbb7  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD8  blb8  blbb8  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD9  blb9  blbb9  cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD10 blb10 blbb10 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD11 blb11 blbb11 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD12 blb12 blbb12 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD13 blb13 blbb13 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD14 blb14 blbb14 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBLOAD15 blb15 blbb15 cpa0_b cpa1_b cpb0_b cpb1_b cna0_b cna1_b cnb0_b cnb1_b vvddb 0  mobilekey_column_load
-XBPRE0   blb0  blbb0  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE1   blb1  blbb1  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE2   blb2  blbb2  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE3   blb3  blbb3  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE4   blb4  blbb4  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE5   blb5  blbb5  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE6   blb6  blbb6  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE7   blb7  blbb7  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE8   blb8  blbb8  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE9   blb9  blbb9  pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE10  blb10 blbb10 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE11  blb11 blbb11 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE12  blb12 blbb12 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE13  blb13 blbb13 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE14  blb14 blbb14 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-XBPRE15  blb15 blbb15 pre_b_b dis_b rail_b vvddb 0  mobilekey_precharge
-* sense amplifier inputs
-XBSENSE0   blb0   blbb0   vvddb 0  stats_sense_input
-XBSENSE1   blb1   blbb1   vvddb 0  stats_sense_input
-XBSENSE2   blb2   blbb2   vvddb 0  stats_sense_input
-XBSENSE3   blb3   blbb3   vvddb 0  stats_sense_input
-XBSENSE4   blb4   blbb4   vvddb 0  stats_sense_input
-XBSENSE5   blb5   blbb5   vvddb 0  stats_sense_input
-XBSENSE6   blb6   blbb6   vvddb 0  stats_sense_input
-XBSENSE7   blb7   blbb7   vvddb 0  stats_sense_input
-XBSENSE8   blb8   blbb8   vvddb 0  stats_sense_input
-XBSENSE9   blb9   blbb9   vvddb 0  stats_sense_input
-XBSENSE10  blb10  blbb10  vvddb 0  stats_sense_input
-XBSENSE11  blb11  blbb11  vvddb 0  stats_sense_input
-XBSENSE12  blb12  blbb12  vvddb 0  stats_sense_input
-XBSENSE13  blb13  blbb13  vvddb 0  stats_sense_input
-XBSENSE14  blb14  blbb14  vvddb 0  stats_sense_input
-XBSENSE15  blb15  blbb15  vvddb 0  stats_sense_input
-
-* access devices of the unselected tile row, holding alternate states
-XBHOLDH0   blb0    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL0   blbb0   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH1   blbb1   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL1   blb1    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH2   blb2    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL2   blbb2   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH3   blbb3   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL3   blb3    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH4   blb4    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL4   blbb4   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH5   blbb5   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL5   blb5    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH6   blb6    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL6   blbb6   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH7   blbb7   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL7   blb7    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH8   blb8    0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL8   blbb8   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH9   blbb9   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL9   blb9    0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH10  blb10   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL10  blbb10  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH11  blbb11  0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL11  blb11   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH12  blb12   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL12  blbb12  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH13  blbb13  0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL13  blb13   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH14  blb14   0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL14  blbb14  0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDH15  blbb15  0 vvddb 0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBHOLDL15  blb15   0 0    0  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimate, 5 fF a bitline
-CBWBL0    blb0     0  5f
-CBWBLB0   blbb0     0  5f
-CBWBL1    blb1     0  5f
-CBWBLB1   blbb1     0  5f
-CBWBL2    blb2     0  5f
-CBWBLB2   blbb2     0  5f
-CBWBL3    blb3     0  5f
-CBWBLB3   blbb3     0  5f
-CBWBL4    blb4     0  5f
-CBWBLB4   blbb4     0  5f
-CBWBL5    blb5     0  5f
-CBWBLB5   blbb5     0  5f
-CBWBL6    blb6     0  5f
-CBWBLB6   blbb6     0  5f
-CBWBL7    blb7     0  5f
-CBWBLB7   blbb7     0  5f
-CBWBL8    blb8     0  5f
-CBWBLB8   blbb8     0  5f
-CBWBL9    blb9     0  5f
-CBWBLB9   blbb9     0  5f
-CBWBL10   blb10    0  5f
-CBWBLB10  blbb10    0  5f
-CBWBL11   blb11    0  5f
-CBWBLB11  blbb11    0  5f
-CBWBL12   blb12    0  5f
-CBWBLB12  blbb12    0  5f
-CBWBL13   blb13    0  5f
-CBWBLB13  blbb13    0  5f
-CBWBL14   blb14    0  5f
-CBWBLB14  blbb14    0  5f
-CBWBL15   blb15    0  5f
-CBWBLB15  blbb15    0  5f
+CWBL0    bl0    0  5f
+CWBLB0   blb0   0  5f
+CWBL1    bl1    0  5f
+CWBLB1   blb1   0  5f
+CWBL2    bl2    0  5f
+CWBLB2   blb2   0  5f
+CWBL3    bl3    0  5f
+CWBLB3   blb3   0  5f
+CWBL4    bl4    0  5f
+CWBLB4   blb4   0  5f
+CWBL5    bl5    0  5f
+CWBLB5   blb5   0  5f
+CWBL6    bl6    0  5f
+CWBLB6   blb6   0  5f
+CWBL7    bl7    0  5f
+CWBLB7   blb7   0  5f
+CWBL8    bl8    0  5f
+CWBLB8   blb8   0  5f
+CWBL9    bl9    0  5f
+CWBLB9   blb9   0  5f
+CWBL10   bl10   0  5f
+CWBLB10  blb10  0  5f
+CWBL11   bl11   0  5f
+CWBLB11  blb11  0  5f
+CWBL12   bl12   0  5f
+CWBLB12  blb12  0  5f
+CWBL13   bl13   0  5f
+CWBLB13  blb13  0  5f
+CWBL14   bl14   0  5f
+CWBLB14  blb14  0  5f
+CWBL15   bl15   0  5f
+CWBLB15  blb15  0  5f
 
 * ------------------------------------------------------------------------------
 * Three conditions on the same mismatch draw
@@ -371,21 +220,17 @@ CBWBLB15  blbb15    0  5f
 .control
 set filetype=binary
 
-* Reset drops the solver option and the save list, so both are given again
-* for every condition
+* The stimulus forces time points through the wordline edge and the decision,
+* and the step is at most 0.5 ns elsewhere. Reset drops the solver option and
+* the save list, so both are given again for every condition.
 alterparam vsupply=1.8
 reset
 option temp=27
 option klu
-save v(vvdd) v(xacell0.q) v(xacell0.qb) v(xacell1.q) v(xacell1.qb) v(xacell2.q) v(xacell2.qb) v(xacell3.q)
-save v(xacell3.qb) v(xacell4.q) v(xacell4.qb) v(xacell5.q) v(xacell5.qb) v(xacell6.q) v(xacell6.qb) v(xacell7.q)
-save v(xacell7.qb) v(xacell8.q) v(xacell8.qb) v(xacell9.q) v(xacell9.qb) v(xacell10.q) v(xacell10.qb) v(xacell11.q)
-save v(xacell11.qb) v(xacell12.q) v(xacell12.qb) v(xacell13.q) v(xacell13.qb) v(xacell14.q) v(xacell14.qb) v(xacell15.q)
-save v(xacell15.qb) v(xbcell0.q) v(xbcell0.qb) v(xbcell1.q) v(xbcell1.qb) v(xbcell2.q) v(xbcell2.qb) v(xbcell3.q)
-save v(xbcell3.qb) v(xbcell4.q) v(xbcell4.qb) v(xbcell5.q) v(xbcell5.qb) v(xbcell6.q) v(xbcell6.qb) v(xbcell7.q)
-save v(xbcell7.qb) v(xbcell8.q) v(xbcell8.qb) v(xbcell9.q) v(xbcell9.qb) v(xbcell10.q) v(xbcell10.qb) v(xbcell11.q)
-save v(xbcell11.qb) v(xbcell12.q) v(xbcell12.qb) v(xbcell13.q) v(xbcell13.qb) v(xbcell14.q) v(xbcell14.qb) v(xbcell15.q)
-save v(xbcell15.qb) i(vdd)
+save v(vvdd) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb)
+save v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q)
+save v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb)
+save v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb) i(vdd)
 tran 0.5n 1272n 0 0.5n
 write stats_nominal.raw
 
@@ -393,15 +238,10 @@ alterparam vsupply=1.62
 reset
 option temp=-40
 option klu
-save v(vvdd) v(xacell0.q) v(xacell0.qb) v(xacell1.q) v(xacell1.qb) v(xacell2.q) v(xacell2.qb) v(xacell3.q)
-save v(xacell3.qb) v(xacell4.q) v(xacell4.qb) v(xacell5.q) v(xacell5.qb) v(xacell6.q) v(xacell6.qb) v(xacell7.q)
-save v(xacell7.qb) v(xacell8.q) v(xacell8.qb) v(xacell9.q) v(xacell9.qb) v(xacell10.q) v(xacell10.qb) v(xacell11.q)
-save v(xacell11.qb) v(xacell12.q) v(xacell12.qb) v(xacell13.q) v(xacell13.qb) v(xacell14.q) v(xacell14.qb) v(xacell15.q)
-save v(xacell15.qb) v(xbcell0.q) v(xbcell0.qb) v(xbcell1.q) v(xbcell1.qb) v(xbcell2.q) v(xbcell2.qb) v(xbcell3.q)
-save v(xbcell3.qb) v(xbcell4.q) v(xbcell4.qb) v(xbcell5.q) v(xbcell5.qb) v(xbcell6.q) v(xbcell6.qb) v(xbcell7.q)
-save v(xbcell7.qb) v(xbcell8.q) v(xbcell8.qb) v(xbcell9.q) v(xbcell9.qb) v(xbcell10.q) v(xbcell10.qb) v(xbcell11.q)
-save v(xbcell11.qb) v(xbcell12.q) v(xbcell12.qb) v(xbcell13.q) v(xbcell13.qb) v(xbcell14.q) v(xbcell14.qb) v(xbcell15.q)
-save v(xbcell15.qb) i(vdd)
+save v(vvdd) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb)
+save v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q)
+save v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb)
+save v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb) i(vdd)
 tran 0.5n 1272n 0 0.5n
 write stats_cold.raw
 
@@ -409,15 +249,10 @@ alterparam vsupply=1.98
 reset
 option temp=85
 option klu
-save v(vvdd) v(xacell0.q) v(xacell0.qb) v(xacell1.q) v(xacell1.qb) v(xacell2.q) v(xacell2.qb) v(xacell3.q)
-save v(xacell3.qb) v(xacell4.q) v(xacell4.qb) v(xacell5.q) v(xacell5.qb) v(xacell6.q) v(xacell6.qb) v(xacell7.q)
-save v(xacell7.qb) v(xacell8.q) v(xacell8.qb) v(xacell9.q) v(xacell9.qb) v(xacell10.q) v(xacell10.qb) v(xacell11.q)
-save v(xacell11.qb) v(xacell12.q) v(xacell12.qb) v(xacell13.q) v(xacell13.qb) v(xacell14.q) v(xacell14.qb) v(xacell15.q)
-save v(xacell15.qb) v(xbcell0.q) v(xbcell0.qb) v(xbcell1.q) v(xbcell1.qb) v(xbcell2.q) v(xbcell2.qb) v(xbcell3.q)
-save v(xbcell3.qb) v(xbcell4.q) v(xbcell4.qb) v(xbcell5.q) v(xbcell5.qb) v(xbcell6.q) v(xbcell6.qb) v(xbcell7.q)
-save v(xbcell7.qb) v(xbcell8.q) v(xbcell8.qb) v(xbcell9.q) v(xbcell9.qb) v(xbcell10.q) v(xbcell10.qb) v(xbcell11.q)
-save v(xbcell11.qb) v(xbcell12.q) v(xbcell12.qb) v(xbcell13.q) v(xbcell13.qb) v(xbcell14.q) v(xbcell14.qb) v(xbcell15.q)
-save v(xbcell15.qb) i(vdd)
+save v(vvdd) v(xcell0.q) v(xcell0.qb) v(xcell1.q) v(xcell1.qb) v(xcell2.q) v(xcell2.qb) v(xcell3.q) v(xcell3.qb)
+save v(xcell4.q) v(xcell4.qb) v(xcell5.q) v(xcell5.qb) v(xcell6.q) v(xcell6.qb) v(xcell7.q) v(xcell7.qb) v(xcell8.q)
+save v(xcell8.qb) v(xcell9.q) v(xcell9.qb) v(xcell10.q) v(xcell10.qb) v(xcell11.q) v(xcell11.qb) v(xcell12.q) v(xcell12.qb)
+save v(xcell13.q) v(xcell13.qb) v(xcell14.q) v(xcell14.qb) v(xcell15.q) v(xcell15.qb) i(vdd)
 tran 0.5n 1272n 0 0.5n
 write stats_hot.raw
 .endc

@@ -32,22 +32,22 @@ def read_samples(folder):
 
 def print_table(table, condition="nominal", out=sys.stdout):
     samples = sorted({key[0] for key in table})
+    rows = sorted({key[2] for key in table})
     challenges = sorted({key[3] for key in table})
-    header = "challenge " + " ".join(f"s{sample:<2}A s{sample:<2}B" for sample in samples)
-    print(f"Responses at {condition} (hex, row A and row B of each seed; * marks an unsettled cell)", file=out)
-    print(header, file=out)
+    columns = [(sample, row) for sample in samples for row in rows]
+    names = [f"s{sample}" if len(rows) == 1 else f"s{sample}{row}" for sample, row in columns]
+    print(f"Responses at {condition} (hex, cells 15 to 0 of each seed's row; * marks an unsettled cell)",
+          file=out)
+    print("challenge  " + " ".join(f"{name:>5s}" for name in names), file=out)
     for challenge in challenges:
         cells = []
-        for sample in samples:
-            for instance in ("a", "b"):
-                bits, settled = table.get((sample, condition, instance, challenge), (None, None))
-                if bits is None:
-                    cells.append("  ----")
-                else:
-                    mark = "*" if settled != 0xFFFF else " "
-                    cells.append(f"{mark}{bits:04x}")
-        print(f"{challenge:9s} " + "  ".join(cells[i] + " " + cells[i + 1]
-                                        for i in range(0, len(cells), 2)), file=out)
+        for sample, row in columns:
+            bits, settled = table.get((sample, condition, row, challenge), (None, None))
+            if bits is None:
+                cells.append(" ----")
+            else:
+                cells.append(f"{'*' if settled != 0xFFFF else ' '}{bits:04x}")
+        print(f"{challenge:9s}  " + " ".join(cells), file=out)
 
 
 def main():
@@ -69,13 +69,13 @@ def main():
     return 0
 
 
-
 def differing_pct(reference, other):
     """Share of response bits that differ between two runs, over the keys both hold."""
     keys = sorted(set(reference) & set(other))
     if not keys:
         raise ValueError("the two runs share no sample, condition, row and challenge")
     return flip_rate_pct([reference[key][0] for key in keys], [other[key][0] for key in keys])
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -22,6 +22,8 @@ from mobilekey.stimulus import HALF_NS, PHASES, START_LINES, pwl, steps
 CELL = "mobilekey_bitcell"
 STATS_DECK = "benches/stats.sp"
 SENSE_INPUT = "stats_sense_input"
+COLUMN_LOAD = "stats_column_load"
+ROW_LOAD = "stats_row_load"
 RELEASE = "wordline"
 COLUMNS = 16
 
@@ -36,12 +38,11 @@ STEP_V = 2e-4
 # A cell counts as linear while its node difference stays below this
 LINEAR_LIMIT_V = 0.02
 
-# Time step while the cells decide, and its span after DIS falls (ns). At ss,
-# 1.62 V, -40 C the cells leave the linear range 2.7 ns after DIS falls, so
-# the span runs to 5 ns.
-TICK_NS = 0.02
-TICKS_FROM_NS = 0.4
-TICKS_TO_NS = 5.0
+# Forced time points while the cells decide, as (edge, from, to, spacing) in ns
+# after the edge, as the stats bench places them but finer after DIS falls,
+# where D is read in the linear range. At ss, 1.62 V, -40 C the cells leave the
+# linear range 2.7 ns after DIS falls, so that span runs to 4.9 ns.
+DECISION_POINTS = (("sel", 0.1, 0.9, 0.04), ("dis", 0.1, 4.9, 0.08))
 
 # Simulated challenge of each class (pull-up, pull-down branches per side),
 # with branch 0 on in every network, and a second challenge of the class
@@ -372,51 +373,55 @@ def stimulus_sources(events):
 # ------------------------------------------------------------------------------
 
 BUFFER = "sky130_fd_sc_hd__buf_1"
-ACCESS = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 CONTROLS = ("sel", "dis_in", "pre_b_in", "rail_in")
 
 
-def sense_input(root):
-    """The stats bench's sense amplifier input load, read from its deck."""
+def stats_loads(root):
+    """The stats bench's own load subcircuits (sense inputs, column and row loads), read from
+    its deck, so the perturbation rows carry the loads of its row."""
     with open(os.path.join(root, STATS_DECK)) as handle:
         text = handle.read()
-    ports, body = subckt_block(text, SENSE_INPUT)
-    return "\n".join([f".subckt {SENSE_INPUT} {' '.join(ports)}", *body, f".ends {SENSE_INPUT}"])
+    blocks = []
+    for name in (SENSE_INPUT, COLUMN_LOAD, ROW_LOAD):
+        ports, body = subckt_block(text, name)
+        blocks += [f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]
+    return "\n".join(blocks)
 
 
-def bench_buffers(group):
-    """Bench buffers of one pair of rows, as the stats bench feeds its two rows."""
-    lines = [f"XBLINE{line}_{group} line{line}_s 0 0 vbench vbench line{line}_{group} {BUFFER}"
+def bench_buffers(row):
+    """Bench buffers of one row, as the stats bench feeds its row."""
+    lines = [f"XBLINE{line}_{row} line{line}_s 0 0 vbench vbench line{line}_{row} {BUFFER}"
              for line in range(8)]
     sources = {"sel": "sel_s", "dis_in": "dis_s", "pre_b_in": "pre_b_s", "rail_in": "rail_s"}
-    lines += [f"XB{name.upper()}_{group} {sources[name]} 0 0 vbench vbench {name}_{group} {BUFFER}"
+    lines += [f"XB{name.upper()}_{row} {sources[name]} 0 0 vbench vbench {name}_{row} {BUFFER}"
               for name in CONTROLS]
     return lines
 
 
-def row_drivers(row, group, vvdd):
+def row_drivers(row, vvdd):
     """Challenge, wordline, control and rail drivers of one row."""
     lines = []
     for line, port in enumerate(CHALLENGE_PORTS):
         net = f"{port.lower()}_{row}"
         outputs = f"{net} open_cn{line}_{row}" if port.startswith("CP") else f"open_cp{line}_{row} {net}"
-        lines.append(f"XLINE{line}_{row} line{line}_{group} {outputs} vdd 0 mobilekey_challenge_driver")
-    lines.append(f"XWL{row} sel_{group} wl{row} vdd 0 mobilekey_wordline_driver")
-    lines.append(f"XCTLDIS{row} dis_in_{group} dis{row} vdd 0 mobilekey_control_driver")
-    lines.append(f"XCTLPRE{row} pre_b_in_{group} dis{row} pre_b{row} vdd 0 mobilekey_precharge_driver")
-    lines.append(f"XCTLRAIL{row} rail_in_{group} rail{row} vdd 0 mobilekey_control_driver")
-    lines.append(f"XRAIL{row} sel_{group} rail{row} vpu{row} vdd {vvdd} 0 mobilekey_rail_driver")
+        lines.append(f"XLINE{line}_{row} line{line}_{row} {outputs} vdd 0 mobilekey_challenge_driver")
+    lines.append(f"XWL{row} sel_{row} wl{row} vdd 0 mobilekey_wordline_driver")
+    lines.append(f"XCTLDIS{row} dis_in_{row} dis{row} vdd 0 mobilekey_control_driver")
+    lines.append(f"XCTLPRE{row} pre_b_in_{row} dis{row} pre_b{row} vdd 0 mobilekey_precharge_driver")
+    lines.append(f"XCTLRAIL{row} rail_in_{row} rail{row} vdd 0 mobilekey_control_driver")
+    lines.append(f"XRAIL{row} sel_{row} rail{row} vpu{row} vdd {vvdd} 0 mobilekey_rail_driver")
     return lines
 
 
-def row_cards(row, group, cells, ports):
-    """One row as the stats bench builds it: own header and drivers, and per column the
-    cell, column load, precharge, sense input, the access devices of the unselected tile
-    row and the bitline wire. cells holds (subcircuit, parameters) per column."""
+def row_cards(row, cells, ports):
+    """One row as the stats bench builds it: own bench buffers, header and drivers, the
+    challenge gate load of its column loads, and per column the cell, column load,
+    precharge, sense input and bitline wire. cells holds (subcircuit, parameters) per column."""
     vvdd = f"vvdd{row}"
-    lines = [f"XHEADER{row} vdd {vvdd} sleep 0 mobilekey_header", *row_drivers(row, group, vvdd),
-             f"CWVPU{row} vpu{row} 0 20f"]
     challenge = " ".join(f"{port.lower()}_{row}" for port in CHALLENGE_PORTS)
+    lines = [*bench_buffers(row), f"XHEADER{row} vdd {vvdd} sleep 0 mobilekey_header",
+             *row_drivers(row, vvdd), f"CWVPU{row} vpu{row} 0 20f",
+             f"X{row}ROWLOAD {challenge} {vvdd} 0 {ROW_LOAD}"]
     nets = {"WL": f"wl{row}", "VPU": f"vpu{row}", "VVDD": vvdd, "VSS": "0"}
     nets.update({port: f"{port.lower()}_{row}" for port in CHALLENGE_PORTS})
     for column, (subckt, parameters) in enumerate(cells):
@@ -428,11 +433,9 @@ def row_cards(row, group, cells, ports):
             raise BenchError(f"{CELL} has a port {error} that the row does not drive") from None
         high, low = (bl, blb) if column % 2 == 0 else (blb, bl)
         lines += [f"X{row}CELL{column} {wiring} {subckt} {parameters}".rstrip(),
-                  f"X{row}LOAD{column} {bl} {blb} {challenge} {vvdd} 0 mobilekey_column_load",
+                  f"X{row}LOAD{column} {high} {low} {vvdd} 0 {COLUMN_LOAD}",
                   f"X{row}PRE{column} {bl} {blb} pre_b{row} dis{row} rail{row} {vvdd} 0 mobilekey_precharge",
                   f"X{row}SENSE{column} {bl} {blb} {vvdd} 0 {SENSE_INPUT}",
-                  f"X{row}HOLDH{column} {high} 0 {vvdd} 0 {ACCESS}",
-                  f"X{row}HOLDL{column} {low} 0 0 0 {ACCESS}",
                   f"C{row}WBL{column} {bl} 0 5f",
                   f"C{row}WBLB{column} {blb} 0 5f"]
     return lines
@@ -459,19 +462,19 @@ def simulated_challenges(condition):
 
 
 def decision_ticks(windows):
-    """A source whose corners are breakpoints every TICK_NS while the cells decide.
+    """A source whose corners are breakpoints through the wordline edge and while the cells
+    decide.
 
     ngspice's step control watches the node voltages, not the millivolt differences
     between cells, and with its 0.5 ns steps the trapezoidal rule turned those
-    differences over in sign during regeneration. The breakpoints hold the step to
-    TICK_NS, well under the regeneration time constant.
+    differences over in sign during regeneration, and left the level from which the
+    nodes float off by up to 20 mV at the wordline edge. After each breakpoint
+    ngspice restarts at a tenth of the spacing to the next one, or less, and doubles the
+    step from there, so a spacing gives three to five steps between corners, none much
+    above half of it.
     """
-    points = ["0n 0"]
-    for _, start, _ in windows:
-        begin = release_window(start)[0] + TICKS_FROM_NS
-        count = int(round((TICKS_TO_NS - TICKS_FROM_NS) / TICK_NS))
-        points += [f"{begin + index * TICK_NS:.4f}n {1e-6 * (index % 2):g}" for index in range(count + 1)]
-    return [f"VTICK tick 0 pwl({' '.join(points)})", "RTICK tick 0 1meg"]
+    return stimulus.tick_source(stimulus.decision_points([start for _, start, _ in windows],
+                                                         DECISION_POINTS, RELEASE))
 
 
 def perturbation_deck(paths, cell, condition):
@@ -489,7 +492,7 @@ def perturbation_deck(paths, cell, condition):
              ".param MC_MM_SWITCH=0",
              f".include {paths['netlist']}",
              f".param vsupply={supply:g}",
-             sense_input(paths["root"]),
+             stats_loads(paths["root"]),
              kit_probe_models(paths["header_text"])]
     lines += [probe_subckt(ports, devices, others, device) for device in devices]
     lines += ["VDD vdd 0 {vsupply}", "VBENCH vbench 0 {vsupply}", "VSLEEP sleep_s 0 0",
@@ -497,14 +500,8 @@ def perturbation_deck(paths, cell, condition):
     lines += stimulus_sources(events)
     lines += decision_ticks(windows)
 
-    # Every bench buffer drives two rows, as in the stats bench, so a lone last
-    # row gets a second set of drivers without cells
-    for group in range((len(rows) + 1) // 2):
-        lines += bench_buffers(group)
     for row, cells in enumerate(rows):
-        lines += row_cards(row, row // 2, [(subckt, parameters) for subckt, parameters, _ in cells], ports)
-    if len(rows) % 2:
-        lines += row_drivers("twin", len(rows) // 2, "vdd")
+        lines += row_cards(row, [(subckt, parameters) for subckt, parameters, _ in cells], ports)
 
     saved = [f"v(x{row}cell{column}.q) v(x{row}cell{column}.qb)"
              for row, cells in enumerate(rows) for column in range(len(cells))]
@@ -625,7 +622,8 @@ def measure(time, nodes, rows, window, count, reference):
                          f"enter, the linear range of {LINEAR_LIMIT_V * 1e3:g} mV")
     step = inside[beyond[0] - 1]
     after = time[step] * 1e9 - window[0]
-    if not TICKS_FROM_NS <= after <= TICKS_TO_NS:
+    first, last = next((begin, end) for edge, begin, end, _ in DECISION_POINTS if edge == "dis")
+    if not first <= after <= last:
         raise BenchError(f"the cells of the release at {window[0]:g} ns leave the linear range "
                          f"{after:.2f} ns after DIS falls, outside the fine time steps")
 

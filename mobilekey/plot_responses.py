@@ -14,7 +14,15 @@ from mobilekey.stats_score import distinct_responses
 from mobilekey.stimulus import windows
 
 COLUMNS = 16
+HALF = COLUMNS // 2
 CLASSES = ((1, 1), (2, 1), (1, 2), (2, 2))
+
+
+def _rows(table):
+    rows = sorted({key[2] for key in table})
+    if not rows:
+        raise ValueError("the run holds no responses")
+    return rows
 
 
 def _words(table, condition, instance):
@@ -35,7 +43,7 @@ def _words(table, condition, instance):
 def flip_by_class(table):
     """{(condition, class): flip rate in %}; an unsettled cell counts as flipped."""
     counts = {}
-    for instance in ("a", "b"):
+    for instance in _rows(table):
         nominal = _words(table, "nominal", instance)
         for condition in ("cold", "hot"):
             other = _words(table, condition, instance)
@@ -53,18 +61,19 @@ def flip_by_class(table):
 
 
 def distances(table):
-    """Hamming distances in bits: between the rows of a seed, and across conditions of a row."""
+    """Hamming distances in bits: between the two 8-cell halves of a row, and across conditions."""
     inter, cold, hot = [], [], []
-    nominal_a, nominal_b = _words(table, "nominal", "a"), _words(table, "nominal", "b")
-    for sample, row in nominal_a.items():
-        for challenge, (bits, _) in row.items():
-            inter.append(hamming(bits, nominal_b[sample][challenge][0], COLUMNS))
-    for instance in ("a", "b"):
+    for instance in _rows(table):
         nominal = _words(table, "nominal", instance)
+        for row in nominal.values():
+            for bits, _ in row.values():
+                inter.append(hamming(bits & 0xFF, bits >> HALF, HALF))
         for condition, into in (("cold", cold), ("hot", hot)):
             other = _words(table, condition, instance)
             for sample, row in nominal.items():
                 for challenge, (bits, _) in row.items():
+                    if challenge not in other.get(sample, {}):
+                        raise ValueError(f"sample {sample} lacks {condition} {challenge:08b}")
                     into.append(hamming(bits, other[sample][challenge][0], COLUMNS))
     return inter, cold, hot
 
@@ -72,14 +81,14 @@ def distances(table):
 def distinct_per_row(table):
     """Number of different 16-bit words that each row gives over the 25 challenges at nominal."""
     counts = []
-    for instance in ("a", "b"):
+    for instance in _rows(table):
         for sample, row in sorted(_words(table, "nominal", instance).items()):
             counts.append(distinct_responses([(challenge, bits) for challenge, (bits, _) in row.items()]))
     return counts
 
 
 def energy_by_class(raw_paths, supply=1.8):
-    """Mean energy from VDD per evaluation of each challenge class, in pJ, both rows together."""
+    """Mean energy from VDD per evaluation of each challenge class, in pJ, one row."""
     from mobilekey.rawfile import read_raw
     energies = {}
     for path in raw_paths:
@@ -129,10 +138,10 @@ def plot(folder, output, label):
     axes[0, 0].legend(fontsize=8)
 
     bins = np.arange(-0.5, COLUMNS + 1.5)
-    axes[0, 1].hist(inter, bins=bins, alpha=0.7, label="between rows")
+    axes[0, 1].hist(inter, bins=bins, alpha=0.7, label="between row halves (8 bits)")
     axes[0, 1].hist(cold, bins=bins, alpha=0.6, label="1.62 V, -40 C")
     axes[0, 1].hist(hot, bins=bins, alpha=0.6, label="1.98 V, 85 C")
-    axes[0, 1].set_xlabel("Hamming distance of a 16-bit response (bits)")
+    axes[0, 1].set_xlabel("Hamming distance (bits)")
     axes[0, 1].set_ylabel("responses")
     axes[0, 1].set_title("Inter-instance and environmental distance", fontsize=10)
     axes[0, 1].legend(fontsize=8)
@@ -144,10 +153,10 @@ def plot(folder, output, label):
 
     axes[1, 1].bar(positions, [energy[key] for key in CLASSES])
     axes[1, 1].set_xticks(positions, names, fontsize=8)
-    axes[1, 1].set_ylabel("energy per evaluation, both rows (pJ)")
+    axes[1, 1].set_ylabel("energy per evaluation of one row (pJ)")
     axes[1, 1].set_title("Evaluation energy at 1.8 V, 27 C", fontsize=10)
 
-    figure.suptitle(f"Stats bench, schematic, tt, {seeds} seeds, two rows ({label})", fontsize=11)
+    figure.suptitle(f"Stats bench, schematic, tt, {seeds} seeds, one row ({label})", fontsize=11)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     return flips, energy

@@ -12,18 +12,19 @@ import numpy as np
 from mobilekey.challenges import branches, legal_challenges
 from mobilekey.rawfile import RawFileError, read_raw, value_at
 from mobilekey.responses import challenge_distance_pct, flip_rate_pct, hamming, inter_instance_pct
-from mobilekey.stimulus import PHASES, schedule, windows
+from mobilekey.stimulus import PHASES, falling_edge, schedule, windows
 
 COLUMNS = 16
-INSTANCES = ("a", "b")
+HALF = COLUMNS // 2
+ROW = "row"
 CONDITIONS = ("nominal", "cold", "hot")
 SETTLED_SHARE = 0.8
 NOMINAL_SUPPLY = 1.8
 PULL_UP_BITS = 0x0F
 
 
-def responses(waves, instance, samples):
-    """Per challenge: (response word, settled mask) of one row."""
+def responses(waves, samples):
+    """Per challenge: (response word, settled mask) of the row."""
     time = waves["time"]
     words = []
     for _, when in samples:
@@ -31,8 +32,8 @@ def responses(waves, instance, samples):
         supply = value_at(time, waves["v(vvdd)"], when)
         bits = settled = 0
         for column in range(COLUMNS):
-            q = value_at(time, waves[f"v(x{instance}cell{column}.q)"], when)
-            qb = value_at(time, waves[f"v(x{instance}cell{column}.qb)"], when)
+            q = value_at(time, waves[f"v(xcell{column}.q)"], when)
+            qb = value_at(time, waves[f"v(xcell{column}.qb)"], when)
             if q > qb:
                 bits |= 1 << column
             if abs(q - qb) > SETTLED_SHARE * supply:
@@ -45,6 +46,27 @@ def flip_pct(reference, other):
     """Raw flip rate of two lists of (bits, settled mask); unsettled in either counts as flipped."""
     return flip_rate_pct([bits for bits, _ in reference], [bits for bits, _ in other], COLUMNS,
                          [a & b for (_, a), (_, b) in zip(reference, other)])
+
+
+def halves_pct(words):
+    """Mean distance between columns 0 to 7 and 8 to 15 of each response, two 8-cell instances."""
+    return inter_instance_pct([word & 0xFF for word in words], [word >> HALF for word in words], HALF)
+
+
+def half_ones_pct(words):
+    """Share of ones of columns 0 to 7 and of columns 8 to 15 over all responses.
+
+    A bias confined to one half cancels in halves_pct, so each half's share is
+    printed and held on its own.
+    """
+    if not words:
+        raise ValueError("no responses")
+    for word in words:
+        hamming(word, 0, COLUMNS)
+    low = sum(bin(word & 0xFF).count("1") for word in words)
+    high = sum(bin(word >> HALF).count("1") for word in words)
+    bits = HALF * len(words)
+    return 100.0 * low / bits, 100.0 * high / bits
 
 
 def _by_challenge(words):
@@ -93,28 +115,42 @@ def evaluation_energy_pj(waves, spans, supply=NOMINAL_SUPPLY):
     return {count: sum(values) / len(values) for count, values in energies.items()}
 
 
+def latest_turn_ns(waves, release):
+    """Latest time after DIS falls at which the node difference of any cell changes sign,
+    up to the sample of its evaluation."""
+    time = waves["time"]
+    _, samples, _ = schedule(release)
+    latest = 0.0
+    for (_, start, _), (_, when) in zip(windows(release), samples):
+        edge = (start + falling_edge("dis", release)) * 1e-9
+        inside = (time >= edge) & (time <= when * 1e-9)
+        if inside.sum() < 2:
+            raise ValueError(f"no time points after DIS falls at {edge * 1e9:g} ns")
+        for column in range(COLUMNS):
+            sign = np.sign(waves[f"v(xcell{column}.q)"][inside] - waves[f"v(xcell{column}.qb)"][inside])
+            turns = np.nonzero(sign[1:] != sign[:-1])[0]
+            if turns.size:
+                latest = max(latest, time[inside][turns[-1] + 1] - edge)
+    return latest * 1e9
+
+
 def score(waves_by_condition, release):
     _, samples, _ = schedule(release)
-    table = {condition: {instance: responses(waves, instance, samples)
-                         for instance in INSTANCES}
-             for condition, waves in waves_by_condition.items()}
+    table = {condition: responses(waves, samples) for condition, waves in waves_by_condition.items()}
     nominal = table["nominal"]
-    figures = {}
-    for condition, name in (("cold", "flip_cold_pct"), ("hot", "flip_hot_pct")):
-        figures[name] = sum(flip_pct(nominal[i], table[condition][i])
-                            for i in INSTANCES) / len(INSTANCES)
-    figures["hd_inter_pct"] = inter_instance_pct([bits for bits, _ in nominal["a"]],
-                                                 [bits for bits, _ in nominal["b"]], COLUMNS)
-    figures["hd_challenge_pct"] = sum(challenge_distance_pct([bits for bits, _ in nominal[i]], COLUMNS)
-                                      for i in INSTANCES) / len(INSTANCES)
-    rows = {i: [(challenge, bits) for (challenge, _), (bits, _) in zip(samples, nominal[i])]
-            for i in INSTANCES}
-    figures["distinct_responses"] = sum(distinct_responses(rows[i]) for i in INSTANCES) / len(INSTANCES)
-    figures["pulldown_alike_pct"] = sum(pulldown_alike_pct(rows[i]) for i in INSTANCES) / len(INSTANCES)
-    settled = sum(bin(mask).count("1") for i in INSTANCES for _, mask in nominal[i])
-    figures["settled_nominal_pct"] = 100.0 * settled / (COLUMNS * len(INSTANCES) * len(samples))
-    ones = sum(bin(bits).count("1") for i in INSTANCES for bits, _ in nominal[i])
-    figures["ones_nominal_pct"] = 100.0 * ones / (COLUMNS * len(INSTANCES) * len(samples))
+    words = [bits for bits, _ in nominal]
+    row = [(challenge, bits) for (challenge, _), bits in zip(samples, words)]
+    figures = {"flip_cold_pct": flip_pct(nominal, table["cold"]),
+               "flip_hot_pct": flip_pct(nominal, table["hot"]),
+               "hd_inter_pct": halves_pct(words),
+               "hd_challenge_pct": challenge_distance_pct(words, COLUMNS),
+               "distinct_responses": distinct_responses(row),
+               "pulldown_alike_pct": pulldown_alike_pct(row)}
+    cells = COLUMNS * len(samples)
+    figures["settled_nominal_pct"] = 100.0 * sum(bin(mask).count("1") for _, mask in nominal) / cells
+    figures["ones_nominal_pct"] = 100.0 * sum(bin(bits).count("1") for bits in words) / cells
+    figures["ones_low_half_pct"], figures["ones_high_half_pct"] = half_ones_pct(words)
+    figures["latest_turn_ns"] = max(latest_turn_ns(waves, release) for waves in waves_by_condition.values())
     energy = evaluation_energy_pj(waves_by_condition["nominal"], windows(release))
     figures["energy_one_branch_pj"] = energy[1]
     figures["energy_two_branch_pj"] = energy[2]
@@ -156,9 +192,8 @@ def main(argv=sys.argv[1:]):
     with open(os.path.join(folder, "stats_responses.txt"), "w") as handle:
         _, samples, _ = schedule(release)
         for condition in CONDITIONS:
-            for instance in INSTANCES:
-                for (challenge, _), (bits, settled) in zip(samples, table[condition][instance]):
-                    handle.write(f"{condition} {instance} {challenge:08b} {bits:04x} {settled:04x}\n")
+            for (challenge, _), (bits, settled) in zip(samples, table[condition]):
+                handle.write(f"{condition} {ROW} {challenge:08b} {bits:04x} {settled:04x}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -49,6 +49,15 @@ PHASES = {
 
 RELEASE = "wordline"
 
+# Forced time points while the cells decide, as (edge, from, to, spacing) in ns
+# after the edge: the wordline's fall, which sets the level from which the nodes
+# float, and DIS falling with the rail rising, until every cell has turned for
+# the last time. ngspice restarts its step at a tenth of the spacing after each
+# corner, so a spacing gives steps of 0.1 to about 0.5 of it. With 0.5 ns steps
+# at the wordline edge the floating nodes of one cell came out 20 mV apart
+# between two runs that differed only in their step sequence.
+DECISION_POINTS = (("sel", 0.1, 0.9, 0.04), ("dis", 0.1, 5.1, 0.25))
+
 SIGNALS = ("sel", "dis", "pre_b", "rail")
 SOURCES = {"sel": "VSEL sel_s", "dis": "VDIS dis_s", "pre_b": "VPRE pre_b_s", "rail": "VRAIL rail_s"}
 
@@ -82,6 +91,35 @@ def windows(release=RELEASE, challenges=None):
             for challenge, time in samples]
 
 
+def falling_edge(signal, release=RELEASE):
+    """Time in ns after the start of an evaluation at which signal falls."""
+    phases = PHASES[release]
+    column = 1 + SIGNALS.index(signal)
+    for index in range(1, len(phases)):
+        if phases[index - 1][column] == 1 and phases[index][column] == 0:
+            return index * HALF_NS
+    raise ValueError(f"{signal} does not fall in the {release} evaluation")
+
+
+def decision_points(starts, spans=DECISION_POINTS, release=RELEASE):
+    """Corner times in ns of the forced time points of evaluations that start at starts."""
+    times = []
+    for start in starts:
+        for signal, begin, end, spacing in spans:
+            edge = start + falling_edge(signal, release)
+            count = int(round((end - begin) / spacing))
+            times += [edge + begin + index * spacing for index in range(count + 1)]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the spans of forced time points overlap or run backwards")
+    return times
+
+
+def tick_source(times):
+    """A dummy source with a corner at each time, through 1 Mohm to ground."""
+    points = " ".join(f"{time:.4f}n {index % 2}u" for index, time in enumerate(times, 1))
+    return [f"VTICK tick 0 pwl(0n 0u {points})", "RTICK tick 0 1meg"]
+
+
 def pwl(points):
     return " ".join(f"{t:g}n {level}" for t, level in points)
 
@@ -112,6 +150,9 @@ def write(handle, skew_ns=0.0, release=RELEASE):
     for signal in SIGNALS:
         changes = [(time, levels[signal]) for time, _, levels in events]
         print(f"{SOURCES[signal]} 0 pwl({pwl(steps(changes, events[0][2][signal]))})", file=handle)
+    starts = [start for _, start, _ in windows(release)]
+    for line in tick_source(decision_points(starts, release=release)):
+        print(line, file=handle)
     for challenge, time in samples:
         print(f"* sample {challenge:08b} {time:g}n", file=handle)
 

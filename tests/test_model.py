@@ -404,6 +404,81 @@ def test_metastable_offsets():
 
 
 # ------------------------------------------------------------------------------
+# Perturbation rows
+# ------------------------------------------------------------------------------
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_decision_ticks_known():
+    windows = [(0b0101_0101, 20.0, 70.0), (0b1111_1111, 70.0, 120.0)]
+    source, resistor = bench.decision_ticks(windows)
+    words = source[source.index("(") + 1:source.rindex(")")].split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    values = [float(word.rstrip("u")) for word in words[1::2]]
+    spans = {edge: (begin, end, spacing) for edge, begin, end, spacing in bench.DECISION_POINTS}
+    # the wordline falls 20 ns into each evaluation and DIS 30 ns
+    for edge, at in (("sel", 40.0), ("dis", 50.0)):
+        begin, end, spacing = spans[edge]
+        inside = [time for time in times if at < time <= at + end + 1e-9]
+        assert inside[0] == pytest.approx(at + begin) and inside[-1] == pytest.approx(at + end)
+        assert np.diff(inside) == pytest.approx(np.full(len(inside) - 1, spacing))
+    assert min(time for time in times if time > 70.0) == pytest.approx(90.0 + spans["sel"][0])
+    assert set(values[1:]) == {0.0, 1.0} and values[1] != values[2]
+    assert resistor.split()[1:3] == ["tick", "0"]
+
+
+def stats_top():
+    """Instance and capacitor cards of the stats deck outside its subcircuits."""
+    with open(os.path.join(ROOT, bench.STATS_DECK)) as handle:
+        lines = bench.spice_lines(handle.read().split("\n", 1)[1])
+    top, inside = [], False
+    for line in lines:
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif word == ".control":
+            break
+        elif not inside and word[0] in "xc":
+            top.append(line.split())
+    return top
+
+
+def instance_counts(cards):
+    counts = {}
+    for words in cards:
+        kind = "capacitor" if words[0][0] in "cC" else [w for w in words if "=" not in w][-1]
+        counts[kind] = counts.get(kind, 0) + 1
+    return counts
+
+
+def test_perturbation_row_is_the_stats_row():
+    ports, _, _ = bench.read_cell(bitcell_text())
+    row = [line.split() for line in bench.row_cards(3, [(bench.CELL, "")] * 16, ports)]
+    stats = stats_top()
+    # the stats deck adds the sleep buffer, which the perturbation deck places once
+    expected = instance_counts(stats)
+    expected[bench.BUFFER] -= 1
+    assert instance_counts(row) == expected
+    for cards in (row, stats):
+        loads = [words for words in cards if words[-1] == bench.COLUMN_LOAD]
+        cells = [words for words in cards if words[-1] == bench.CELL]
+        for column, (load, cell) in enumerate(zip(loads, cells)):
+            # the unselected tile row holds alternate states, so odd columns swap BL and BLB
+            assert load[1:3] == (cell[1:3] if column % 2 == 0 else cell[2:0:-1])
+
+
+def test_stats_loads_are_read_from_the_deck():
+    text = bench.stats_loads(ROOT)
+    for name in (bench.SENSE_INPUT, bench.COLUMN_LOAD, bench.ROW_LOAD):
+        assert f".subckt {name} " in text and f".ends {name}" in text
+    with pytest.raises(bench.BenchError, match="no subcircuit"):
+        bench.subckt_block(text, "stats_other_load")
+
+
+# ------------------------------------------------------------------------------
 # ngspice runs
 # ------------------------------------------------------------------------------
 

@@ -19,14 +19,13 @@ def write_run(root, sample, words):
     (folder / "stats_responses.txt").write_text("".join(lines))
 
 
-def full_run(cold_flip=0, hot_flip=0, unsettled_hot=0xFFFF):
-    """Row a answers 0x00ff and row b 0x0f0f to every challenge; cold and hot flip the given bits."""
+def full_run(cold_flip=0, hot_flip=0, unsettled_hot=0xFFFF, bits=0x0FF0):
+    """The row answers bits to every challenge; cold and hot flip the given bits."""
     words = {}
     for challenge in legal_challenges():
-        for instance, bits in (("a", 0x00FF), ("b", 0x0F0F)):
-            words[("nominal", instance, challenge)] = (bits, 0xFFFF)
-            words[("cold", instance, challenge)] = (bits ^ cold_flip, 0xFFFF)
-            words[("hot", instance, challenge)] = (bits ^ hot_flip, unsettled_hot)
+        words[("nominal", "row", challenge)] = (bits, 0xFFFF)
+        words[("cold", "row", challenge)] = (bits ^ cold_flip, 0xFFFF)
+        words[("hot", "row", challenge)] = (bits ^ hot_flip, unsettled_hot)
     return words
 
 
@@ -45,9 +44,16 @@ def test_flips_and_distances_known(tmp_path):
     # one flipped bit and one unsettled bit of 16
     assert flips[("hot", (2, 2))] == pytest.approx(12.5)
     inter, cold, hot = distances(table)
-    assert set(inter) == {8}
+    # halves 0xf0 and 0x0f of 0x0ff0
+    assert set(inter) == {8} and len(inter) == 25
     assert set(cold) == {2} and set(hot) == {1}
-    assert distinct_per_row(table) == [1, 1]
+    assert distinct_per_row(table) == [1]
+
+
+def test_halves_pair_column_c_with_c_plus_8(tmp_path):
+    write_run(tmp_path, 1, full_run(bits=0x8001))
+    inter, _, _ = distances(read_samples(str(tmp_path)))
+    assert set(inter) == {2}
 
 
 @pytest.mark.parametrize("cold_flip, hot_flip", [(0x0001, 0x000F), (0x000F, 0x0001)])
