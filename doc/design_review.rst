@@ -541,11 +541,12 @@ ran no simulation of the project. Its seven findings are listed below with what 
      - hd_inter taken between the two halves of one row cannot see a bias confined to one half:
        with columns 0 to 7 always 1 the halves give 50 % while two real instances differ in 25 %.
      - serious
-     - Each half's share of ones is printed, and an own row holds it within 15.8 points of 50 %,
-       the bias at which a half alone would put the distance between two instances below 45 %
-       (2p(1 - p) = 0.45).
-     - Stats bench row ``hd_inter_balance`` at tt, 16 seeds, and a unit test with one half tied
-       to 1.
+     - Each half's share of ones is printed, and two own rows hold its mean over the 16 seeds
+       within 15.8 points of 50 %, the bias at which a half alone would put the distance between
+       two instances below 45 % (2p(1 - p) = 0.45). A single seed's half spreads too widely for a
+       bound on every run, because a cell answers most challenges alike.
+     - Stats rows ``hd_inter_balance_low`` and ``_high`` at tt, 16 seeds (45.2 and 52.9 %, run
+       S5), and a unit test with one half tied to 1.
    * - 50
      - The wake row was taken on 0101_1111, which decides faster than the single-branch
        challenges.

@@ -275,3 +275,24 @@ the fall of DIS with breakpoints 0.8 ns apart, which keeps every step there at 0
 The sequence lost the 16 reads of row 1 that only guarded the reads of row 0, whose strobes are
 now checked directly, and it runs for 2,220 ns instead of 2,560. A run takes about 7,800 time
 points and 5.5 minutes with the machine loaded (run MV2).
+
+## 29. Flip rates set by the step at the wordline fall
+
+The first stats run of one row a run at the plain 0.5 ns step gave flip_cold 14.47 %, flip_hot
+12.05 % and hd_challenge 29.07 %, against 7.72, 8.57 and 31.69 % in run S4. The floating level of
+the nodes is set when the wordline falls, 10 ns before DIS, and that edge got three or four time
+points. One cell of seed 1 floated at -24.5 mV in one deck and +2.1 mV in the other, where both
+give -4.4 mV at a 10 ps step, because the wordline edge moved by 22 ps with the bench buffers' load.
+Against a run with 20 ps points through the wordline fall and the release, the 0.5 ns step changed
+84, 46 and 35 of 800 decisions at the three conditions. The stimulus now forces points every 40 ps
+through the wordline fall and every 0.25 ns through the release, which leaves 6, 1 and 2 of 800
+(run S5), and the model bench does the same with 80 ps after DIS (run MD4, within 0.04 points of a
+run at 20 ps throughout). The macro bench's wordline fall is not yet stepped this finely, and that
+stands on the pending list.
+
+## 30. Sequencer that no longer routed
+
+With the READ rule the sequencer grew to 1,222 cells, and the power grid put a met4 strap on the
+right edge of its core whose via stacks reached four met3 pins (DIS, ISO, LINE[4],
+CHALLENGE[5]), so detailed routing stopped at 8 spacing violations. The core margin is now 4 um,
+which keeps the pins clear of the grid, and the route is clean (run FL3).
