@@ -34,7 +34,8 @@ RESPONSE_BITS = 16
 SEQUENCE_NS = 20000.0
 RUN_SECONDS = 300
 
-SDF_TCL = r"""
+# Routed design with its parasitics, typical corner, no derate
+DESIGN_TCL = r"""
 read_liberty $::env(ENERGY_LIBERTY)
 read_verilog $::env(ENERGY_NETLIST)
 link_design mobilekey_sequencer
@@ -43,19 +44,12 @@ set_timing_derate -early 1.0
 set_timing_derate -late  1.0
 set_propagated_clock [all_clocks]
 read_spef $::env(ENERGY_SPEF)
-write_sdf -divider / -include_typ -digits 4 -no_timestamp $::env(ENERGY_SDF)
 """
 
-POWER_TCL = r"""
-read_liberty $::env(ENERGY_LIBERTY)
-read_verilog $::env(ENERGY_NETLIST)
-link_design mobilekey_sequencer
-read_sdc $::env(ENERGY_SDC)
-set_timing_derate -early 1.0
-set_timing_derate -late  1.0
-set_propagated_clock [all_clocks]
-read_spef $::env(ENERGY_SPEF)
-read_vcd -scope $::env(ENERGY_SCOPE) $::env(ENERGY_VCD)
+SDF_TCL = DESIGN_TCL + r"""write_sdf -divider / -include_typ -digits 4 -no_timestamp $::env(ENERGY_SDF)
+"""
+
+POWER_TCL = DESIGN_TCL + r"""read_vcd -scope $::env(ENERGY_SCOPE) $::env(ENERGY_VCD)
 report_activity_annotation
 report_power -digits 6
 """
