@@ -493,7 +493,8 @@ sign-off takes. They are listed below. The runs named are those of the README's 
        0.43 ns at most inside them, uses device bypass and drops the guard reads (section 8). The
        stats bench simulates one row a run. Each bench's time-out is about three times its run
        under load.
-     - The budget table of the README, and ``.ci/run`` on a clean clone, timed (run F3).
+     - The budget table of the README, and ``.ci/run`` on a clean clone, timed (run F3: 25.8
+       minutes on 8 cores and 145.4 CPU minutes, against aims of 30 and 200).
    * - 46
      - At the measured 50 us a transistor and time point the planned budget could not close.
      - serious

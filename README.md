@@ -37,7 +37,7 @@ and draw the tile into `build/` first.
 | Command | What it does | What it needs | Time |
 |---|---|---|---|
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | powers up, wakes, evaluates and reads the critical row through the sequencer at one corner with two mismatch seeds, prints every figure of the macro bench and writes `build/sim/macro_waveforms.png` | ngspice 45 with d_cosim, Icarus Verilog, Magic, the SKY130 PDK under `$PDK_ROOT`, `signoff`, Python 3 with NumPy and matplotlib | about 6 minutes on two cores |
-| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | about 45 minutes (estimate) on 8 cores |
+| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 25.8 minutes on 8 cores, 145 CPU minutes (run F3) |
 
 `python3 -m pip install -r requirements.txt` installs NumPy, pytest and matplotlib. CI runs
 `.ci/run`, which installs make and patch from Debian where they are missing, checks that every
@@ -473,26 +473,34 @@ at most 0.20 ns. The other block benches have not been run again at the crossing
 
 Each bench runs one ngspice thread a run, and each bench's time-out (`minutes` in
 `signoff/mobilekey.toml`) is about three times its run with the machine loaded. The table gives
-each bench's devices, time points and measured run time on an 8-core machine whose load average
-was 5 to 8 while the run was made, and the CPU minutes of its runs in the sign-off.
+each bench's devices and time points, and from run F3 (the whole of `.ci/run` on a clean clone of
+commit 5b31979 with an empty HOME, 8 cores, wrapped in `time`) the minutes of its slowest run and
+the CPU minutes of all its runs. A run's minutes are taken from the times of the files in its run
+folder (the netlist written before ngspice starts, the last output written after it ends), so they
+leave out the few seconds before and after.
 
-| Bench | Devices | Time points a run | Minutes a run, loaded | Runs | CPU minutes | Time-out |
+| Bench | Devices | Time points a run | Minutes a run, loaded (F3, slowest) | Runs | CPU minutes (F3) | Time-out |
 |---|---|---|---|---|---|---|
-| macro (5 corners x 2 seeds) | about 2,300 | 8,130 to 8,310 | 5.6 to 5.8 (MV4, MV5) | 10 | 57 | 20 min |
-| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 1.7 (S5, two at once) | 16 | 28 | 12 min |
-| disturb (100 seeds x 2 temperatures) | | | 0.16 (DB1) | 200 | 32 | default |
-| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 3.7 alone (MD4) | 1, and 1 for its planted fault | 8 | 20 min |
-| flow, OpenROAD, timing, gate-level check and energy | | | 5.5 (FL3) | 1 | 6 | default |
-| logic, Verilator bench and Icarus reset test | | | 0.16 (LG3) | 1, and 1 for its planted fault | 0.3 | default |
-| leakage, reset, tile and their planted faults | | | | about 12 | about 10 (estimate) | default |
-| total | | | | | about 140 to 160 | |
+| macro (5 corners x 2 seeds) | about 2,300 | 8,130 to 8,310 (MV4, MV5) | 6.5 | 10 | 61.5 | 20 min |
+| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 2.9 | 16 | 37.4 | 12 min |
+| disturb (100 seeds x 2 temperatures) | | | 0.22 | 200 | 30.2 | default |
+| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.1 | 1 | 4.1 | 20 min |
+| flow, OpenROAD, timing, gate-level check and energy | | | 6.2 | 1 | 6.2 | default |
+| reset | | | 0.23 | 6 | 1.1 | default |
+| leakage | | | 0.4 | 1 | 0.4 | default |
+| logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | default |
+| planted faults of the main configuration (macro model, logic, stats) | | | | 3 | 3.3 (wall) | as their benches |
+| tile configuration with its planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
+| total, `time bash .ci/run` | | | 25.8 wall | | 145.4 (143.3 user, 2.1 system) | |
+
+Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
+on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same
+time, one corner at a time (load average 5 to 8), so it is not a run on an idle machine. A run pinned to 2 cores is
+recorded in section 7 once it is made.
 
 Before this revision a macro run took 12.3 minutes and 14,242 time points at tt (run B0), a stats
 run 5.8 minutes and the model bench 9.1, and the whole of `.ci/run` took 45.0 minutes on 8 cores
 (run F1) and 125.8 minutes on 2 cores (run C2). Failure note 28 gives where the macro's time went.
-The whole of `.ci/run` on this design was started on a clean clone but had not finished when
-these figures were written, so its wall and CPU time are not recorded here, and the aim of 30
-minutes on 8 cores and 200 CPU minutes stands on the pending list as ci_wall_time until it is.
 
 ## 9. Sign-off and tests
 
@@ -594,7 +602,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | DB5 | the disturb column with its edges and bitlines saved, made for the run and not kept | ss_cold, none |
 | S5 | stats, one row a run with fine points at the wordline fall and the release, `signoff sim signoff/mobilekey.toml stats --corner tt --samples 16` | tt, 16 |
 | MD4 | model bench on the rows of run S5, `signoff sim signoff/mobilekey.toml model --corner tt` | tt |
-| F3 | the whole of `.ci/run` on a clean clone, 8 cores, timed | as the configurations set |
+| F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one
 read, from the start of its reset cycle to the end of its capture cycle, is given in the next
