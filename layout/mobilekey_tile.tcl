@@ -20,9 +20,11 @@ set pulldown_l  0.15
 # Grid (um)
 # ------------------------------------------------------------------------------
 
-# Side B of a cell is side A turned 180 degrees about the cell centre, so the
-# two cross-coupled nodes see the same wiring. Slots run left to right in a
-# device row, and every row has five.
+# Side A fills the left half of a cell and side B is its mirror image about
+# the vertical axis. In each half the pull-down row (access, then branches
+# 0 and 1 about the ground contact) lies below the pull-up row (a dummy, then
+# branches 0 and 1 about the VPU contact). Slots run outward to inward, and
+# the axis stands where a sixth slot would be.
 set length      [expr {max($access_l, $pullup_l, $pulldown_l)}]
 set half_n      [expr {max($access_w, $pulldown_w) / 2 + 0.02}]
 set half_p      [expr {$pullup_w / 2 + 0.02}]
@@ -32,29 +34,43 @@ set slot0       0.785
 set pad_n       [expr {$pulldown_w / 2 + 0.275}]
 set pad_access  [expr {$access_w / 2 + 0.275}]
 set pad_p       [expr {$pullup_w / 2 + 0.32}]
-set row_gap     [expr {$pad_n + $pad_p + 0.585}]
 set track       0.4
-set centre_pad  1.3
 
-set cell_w      [expr {2 * $slot0 + 4 * $pitch}]
-set cell_h      [expr {2 * ($centre_pad + $pad_n + $row_gap + $pad_p + 3 * $track + 0.25)}]
-set centre_y    [expr {$cell_h / 2}]
-set row_n       [expr {$centre_y + $centre_pad + $pad_n}]
-set row_p       [expr {$row_n + $row_gap}]
+set axis        [expr {$slot0 + 5 * $pitch}]
+set cell_w      [expr {2 * $axis}]
+set row_n       [expr {0.25 + 4 * $track + $pad_n}]
 
-# m2 lines in the cell, side A and the shared ones
-set line_cpa0   [expr {$row_p + $pad_p}]
-set line_cpa1   [expr {$line_cpa0 + $track}]
-set line_vpu    [expr {$line_cpa0 + 2 * $track}]
-set line_vvdd   [expr {$line_cpa0 + 3 * $track}]
+# Between the rows, Q and QB cross the axis on two m1 tracks, shielded from
+# the rows by a VSS track below and a VVDD track above, so both crossing
+# wires see a static line and the other node beside them.
+set shield_vss  [expr {$row_n + 0.415}]
+set cross_q     [expr {$shield_vss + $track}]
+set cross_qb    [expr {$cross_q + $track}]
+set shield_vvdd [expr {$cross_qb + $track}]
+set row_p       [expr {$shield_vvdd + 0.415}]
+set cell_h      [expr {$row_p + $pad_p + 4 * $track + 0.25}]
+set centre_x    [expr {$slot0 + 2.5 * $pitch}]
+
+# m2 lines, each across the whole cell, so that a line couples to Q in one
+# half as it couples to QB in the other
 set line_cna0   [expr {$row_n - $pad_n}]
-set line_cna1   [expr {$line_cna0 - 0.5}]
-set line_wl     [expr {$line_cna0 - 1.0}]
-set line_vss    [expr {$centre_y - 0.25}]
+set line_cnb0   [expr {$line_cna0 - $track}]
+set line_cna1   [expr {$line_cna0 - 2 * $track}]
+set line_cnb1   [expr {$line_cna0 - 3 * $track}]
+set line_wl     [expr {$line_cna0 - 4 * $track}]
+set line_cpa0   [expr {$row_p + $pad_p}]
+set line_cpb0   [expr {$line_cpa0 + $track}]
+set line_cpa1   [expr {$line_cpa0 + 2 * $track}]
+set line_cpb1   [expr {$line_cpa0 + 3 * $track}]
+set line_vpu    [expr {$line_cpa0 + 4 * $track}]
 
-# bitline and node spines
+# static bands, ground over the pull-down row and the crossing with both
+# its shields, VVDD over the pull-up row
+set band_vss    [list [expr {$row_n - 0.16}] [expr {$shield_vvdd + 0.115}]]
+set band_vvdd   [list [expr {$shield_vvdd + 0.255}] [expr {$row_p + 0.2}]]
+
+# bitline spine
 set x_bl        [expr {$slot0 - 0.6}]
-set x_q         [expr {$slot0 + $pitch - 0.4}]
 
 # tile margins and straps
 set strap_step  0.4
@@ -65,8 +81,9 @@ set margin_l    [expr {$strap_in + $strap_step * ([llength $left_nets] - 1) + 0.
 set margin_r    [expr {$strap_in + $strap_step * ([llength $right_nets] - 1) + 0.2}]
 
 # The columns stand a seam apart for a ground shield between BLB0 and BLB1,
-# and the same shield stands that far outside BL0 and BL1. The top and bottom
-# strips hold a dummy pull-up row where the next cell's row would be.
+# and the same shield stands that far outside BL0 and BL1. Both rows turn
+# their pull-up rows outward, and the top and bottom strips hold a dummy
+# pull-up row where the next tile's row would be.
 set seam        0.8
 set strip       [expr {$cell_h - $row_p + $pad_p + 0.3}]
 set tile_w      [expr {$margin_l + 2 * $cell_w + $seam + $margin_r}]
@@ -87,13 +104,12 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Paints a box, and in twin mode its copy turned about the cell centre
+# Paints a box, and in twin mode its mirror image about the cell axis
 proc rect {layer x1 y1 x2 y2} {
-    global twin cell_w cell_h
+    global twin cell_w
     paint_box $layer $x1 $y1 $x2 $y2
     if {$twin} {
-        paint_box $layer [expr {$cell_w - $x2}] [expr {$cell_h - $y2}] \
-            [expr {$cell_w - $x1}] [expr {$cell_h - $y1}]
+        paint_box $layer [expr {$cell_w - $x2}] $y1 [expr {$cell_w - $x1}] $y2
     }
 }
 
@@ -126,21 +142,29 @@ proc m2_line {y x1 x2} {
     paint_box metal2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
 }
 
-# Kit device centred on (x, y), gate contacts at both ends, no metal on it
-proc device {kind name x y w l} {
+# Kit device with its channel on (x, y), gate contacts as asked, no metal on it
+proc device {kind name x y w l {top 1} {bottom 1}} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}_01v8 $name w $w l $l nf 1 guard 0 \
-        topc 1 botc 1 viasrc 0 viadrn 0 viagate 0
+        topc $top botc $bottom viasrc 0 viadrn 0 viagate 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) * 0.0025}]] [um [expr {$y - ($y2 - $y1) * 0.0025}]]
+    set x_low [expr {$x - ($x2 - $x1) * 0.0025}]
+    set y_low [expr {$y - ($y2 - $y1) * 0.0025}]
+    if {$top != $bottom} {
+        # The uncontacted end reaches only the poly endcap, or the n-well
+        # around a pfet, so the box is not centred on the channel.
+        set short [expr {$w / 2 + ($kind eq "nfet" ? 0.13 : 0.31)}]
+        set y_low [expr {$bottom ? $y - ($y2 - $y1) * 0.005 + $short : $y - $short}]
+    }
+    move to [um $x_low] [um $y_low]
     select clear
 }
 
-proc twin_device {kind name_a name_b x y w l} {
-    global cell_w cell_h
-    device $kind $name_a $x $y $w $l
-    device $kind $name_b [expr {$cell_w - $x}] [expr {$cell_h - $y}] $w $l
+proc twin_device {kind name_a name_b x y w l top bottom} {
+    global cell_w
+    device $kind $name_a $x $y $w $l $top $bottom
+    device $kind $name_b [expr {$cell_w - $x}] $y $w $l $top $bottom
 }
 
 proc slot {index} {
@@ -168,29 +192,22 @@ foreach view [glob -nocomplain *.mag *.gds] {
 
 load mobilekey_cell
 
-# devices
-twin_device nfet XACCA  XACCB  [slot 0] $row_n $access_w   $access_l
-twin_device nfet XDNCA0 XDNCB0 [slot 1] $row_n $pulldown_w $pulldown_l
-twin_device nfet XDNIA0 XDNIB0 [slot 2] $row_n $pulldown_w $pulldown_l
-twin_device nfet XDNIA1 XDNIB1 [slot 3] $row_n $pulldown_w $pulldown_l
-twin_device nfet XDNCA1 XDNCB1 [slot 4] $row_n $pulldown_w $pulldown_l
-twin_device pfet XDUMA  XDUMB  [slot 0] $row_p $pullup_w   $pullup_l
-twin_device pfet XUPCA0 XUPCB0 [slot 1] $row_p $pullup_w   $pullup_l
-twin_device pfet XUPIA0 XUPIB0 [slot 2] $row_p $pullup_w   $pullup_l
-twin_device pfet XUPIA1 XUPIB1 [slot 3] $row_p $pullup_w   $pullup_l
-twin_device pfet XUPCA1 XUPCB1 [slot 4] $row_p $pullup_w   $pullup_l
+# devices, each gate contacted on the side its line comes from
+twin_device nfet XACCA  XACCB  [slot 0] $row_n $access_w   $access_l   0 1
+twin_device nfet XDNCA0 XDNCB0 [slot 1] $row_n $pulldown_w $pulldown_l 0 1
+twin_device nfet XDNIA0 XDNIB0 [slot 2] $row_n $pulldown_w $pulldown_l 1 0
+twin_device nfet XDNIA1 XDNIB1 [slot 3] $row_n $pulldown_w $pulldown_l 1 0
+twin_device nfet XDNCA1 XDNCB1 [slot 4] $row_n $pulldown_w $pulldown_l 0 1
+twin_device pfet XDUMA  XDUMB  [slot 0] $row_p $pullup_w   $pullup_l   1 1
+twin_device pfet XUPCA0 XUPCB0 [slot 1] $row_p $pullup_w   $pullup_l   1 0
+twin_device pfet XUPIA0 XUPIB0 [slot 2] $row_p $pullup_w   $pullup_l   0 1
+twin_device pfet XUPIA1 XUPIB1 [slot 3] $row_p $pullup_w   $pullup_l   0 1
+twin_device pfet XUPCA1 XUPCB1 [slot 4] $row_p $pullup_w   $pullup_l   1 0
 
 set twin 1
 
-# n-well and its tap
-rect nwell 0 [expr {$row_p - 0.71}] $cell_w $cell_h
-centred nsubdiff     [slot 0] $line_vpu 0.205 0.165
-centred nsubdiffcont [slot 0] $line_vpu 0.085 0.085
-tie_block [slot 0] $row_p $pad_p
-rect locali [expr {[slot 0] - $contact - 0.085}] $row_p [expr {[slot 0] + $contact + 0.085}] [expr {$line_vpu + 0.085}]
-li_to_m1 [slot 0] $line_vpu
-m1_path [slot 0] $line_vpu [slot 0] $line_vvdd
-m1_to_m2 [slot 0] $line_vvdd
+# n-well
+rect nwell 0 [expr {$row_p - 0.71}] $axis $cell_h
 
 # series nodes and shared diffusion nets
 foreach index {0 1 2 3} {
@@ -207,69 +224,107 @@ m1_path $x_bl 0.115 $x_bl [expr {$cell_h - 0.115}]
 li_to_m1 [expr {[slot 0] - $contact}] $row_n
 m1_path $x_bl $row_n [expr {[slot 0] - $contact}] $row_n 0.145
 
-# cell node Q
-li_to_m1 $x_q $row_n
-li_to_m1 [expr {[slot 4] + $contact}] $row_n
-li_to_m1 [expr {[slot 1] - $contact}] $row_p
-li_to_m1 [expr {[slot 4] + $contact}] $row_p
-m1_path $x_q $row_p [expr {[slot 4] + $contact}] $row_p 0.145
-m1_path [expr {[slot 4] + $contact}] $row_n [expr {[slot 4] + $contact}] $row_p
-m1_path $x_q $row_p $x_q [expr {$cell_h - $row_n - $pad_n}]
-li_to_m1 $x_q [expr {$cell_h - $row_n - $pad_n}]
+# wordline
+li_to_m1 [slot 0] [expr {$row_n - $pad_access}]
+m1_path [slot 0] [expr {$row_n - $pad_access}] [slot 0] $line_wl
+m1_to_m2 [slot 0] $line_wl
 
-# gates of the side A inverters, on QB
-li_path [expr {[slot 2] - 0.08}] [expr {$row_n + $pad_n}] [expr {$cell_w - $x_q}] [expr {$row_n + $pad_n}]
-li_path [expr {[slot 2] - 0.08}] [expr {$row_p - $pad_p}] [expr {[slot 3] + 0.08}] [expr {$row_p - $pad_p}]
-li_path [expr {[slot 2] + $pitch / 2}] [expr {$row_n + $pad_n}] [expr {[slot 2] + $pitch / 2}] [expr {$row_p - $pad_p}]
+# dummy pull-up, tied to VVDD
+tie_block [slot 0] $row_p $pad_p
+li_to_m1 [slot 0] $row_p
+m1_to_m2 [slot 0] $row_p
 
-# pull-up rail VPU
-li_path [expr {[slot 2] + $pitch / 2}] $row_p [expr {[slot 2] + $pitch / 2}] $line_vpu
-li_to_m1 [expr {[slot 2] + $pitch / 2}] $line_vpu
-m1_to_m2 [expr {[slot 2] + $pitch / 2}] $line_vpu
+# Both ends of each row carry the node, joined across the gap in li
+li_path [expr {[slot 1] - $contact}] $row_n [expr {[slot 1] - $contact}] $row_p
+li_path [expr {[slot 4] + $contact}] $row_n [expr {[slot 4] + $contact}] $row_p
 
-# challenge gates
-li_to_m1 [slot 1] $line_cpa0
-m1_to_m2 [slot 1] $line_cpa0
-li_to_m1 [slot 4] $line_cpa0
-m1_path [slot 4] $line_cpa0 [slot 4] $line_cpa1
-m1_to_m2 [slot 4] $line_cpa1
-li_to_m1 [slot 1] $line_cna0
-m1_to_m2 [slot 1] $line_cna0
-li_to_m1 [slot 4] $line_cna0
-m1_path [slot 4] $line_cna0 [slot 4] $line_cna1
-m1_to_m2 [slot 4] $line_cna1
+# inverter gates, from the other side's node
+set gate_n [expr {$row_n + $pad_n}]
+set gate_p [expr {$row_p - $pad_p}]
+li_path [expr {[slot 2] - 0.08}] $gate_n [expr {[slot 3] + 0.08}] $gate_n
+li_path [expr {[slot 2] - 0.08}] $gate_p [expr {[slot 3] + 0.08}] $gate_p
+li_path $centre_x $gate_n $centre_x $gate_p
 
-# ground drop to the centre tap
-li_path [expr {[slot 2] + $pitch / 2}] $row_n [expr {[slot 2] + $pitch / 2}] $centre_y
+# ground and pull-up rail at the centre of their rows
+li_to_m1 $centre_x $row_n
+m1_to_m2 $centre_x $row_n
+li_path $centre_x $row_p $centre_x $line_vpu
+li_to_m1 $centre_x $line_vpu
+m1_to_m2 $centre_x $line_vpu
 
-# m2 lines of side A, and of side B through the twin
-foreach line [list $line_cpa0 $line_cpa1 $line_vpu $line_vvdd $line_cna0 $line_cna1] {
-    rect metal2 0 [expr {$line - 0.13}] $cell_w [expr {$line + 0.13}]
+# Challenge stubs all run to the last track of their group, so that
+# positions 0 and 1 carry the same metal and differ only in the via.
+set last_cn $line_cnb1
+set last_cp $line_cpb1
+foreach index {1 4} {
+    li_to_m1 [slot $index] $line_cna0
+    m1_path [slot $index] $line_cna0 [slot $index] $last_cn
+    li_to_m1 [slot $index] $line_cpa0
+    m1_path [slot $index] $line_cpa0 [slot $index] $last_cp
 }
 
 set twin 0
 
-# wordline, one line for both access devices
-set x_wl_a [slot 0]
-set x_wl_b [expr {$cell_w - [slot 0]}]
-set pad_wl_a [expr {$row_n - $pad_access}]
-set pad_wl_b [expr {$cell_h - $row_n + $pad_access}]
-li_to_m1 $x_wl_a $pad_wl_a
-li_to_m1 $x_wl_b $pad_wl_b
-m1_path $x_wl_a $pad_wl_a $x_wl_a $line_wl
-m1_path $x_wl_b $pad_wl_b $x_wl_b $line_wl
-m1_to_m2 $x_wl_a $line_wl
-m1_to_m2 $x_wl_b $line_wl
-m2_line $line_wl 0 $cell_w
+m1_to_m2 [slot 1] $line_cna0
+m1_to_m2 [slot 4] $line_cna1
+m1_to_m2 [expr {$cell_w - [slot 1]}] $line_cnb0
+m1_to_m2 [expr {$cell_w - [slot 4]}] $line_cnb1
+m1_to_m2 [slot 1] $line_cpa0
+m1_to_m2 [slot 4] $line_cpa1
+m1_to_m2 [expr {$cell_w - [slot 1]}] $line_cpb0
+m1_to_m2 [expr {$cell_w - [slot 4]}] $line_cpb1
 
-# substrate tap and ground line
-li_path [expr {[slot 1] + $pitch / 2}] $centre_y [expr {[slot 2] + $pitch / 2}] $centre_y
-rect locali [expr {$cell_w / 2 - 0.165}] [expr {$line_vss - 0.085}] [expr {$cell_w / 2 + 0.165}] [expr {$centre_y + 0.085}]
-centred psubdiff     [expr {$cell_w / 2}] $line_vss 0.205 0.205
-centred psubdiffcont [expr {$cell_w / 2}] $line_vss 0.085 0.085
-li_to_m1 [expr {$cell_w / 2}] $line_vss
-m1_to_m2 [expr {$cell_w / 2}] $line_vss
-m2_line $line_vss 0 $cell_w
+# Q and QB cross the axis on two m1 tracks under the ground band. Each runs
+# from its own row ends to the other side's inverter gates, so the two are
+# mirror images one track apart.
+set x_end_a  [expr {[slot 1] - $contact}]
+set x_end_b  [expr {[slot 4] + $contact}]
+set x_gate   [expr {$cell_w - $centre_x}]
+m1_path $x_end_a $cross_q $x_gate $cross_q
+foreach x [list $x_end_a $x_end_b $x_gate] {
+    li_to_m1 $x $cross_q
+}
+m1_path [expr {$cell_w - $x_end_a}] $cross_qb $centre_x $cross_qb
+foreach x [list [expr {$cell_w - $x_end_a}] [expr {$cell_w - $x_end_b}] $centre_x] {
+    li_to_m1 $x $cross_qb
+}
+box values [um [expr {$axis - 0.05}]] [um [expr {$cross_q - 0.05}]] [um [expr {$axis + 0.05}]] [um [expr {$cross_q + 0.05}]]
+label Q c metal1
+box values [um [expr {$axis - 0.05}]] [um [expr {$cross_qb - 0.05}]] [um [expr {$axis + 0.05}]] [um [expr {$cross_qb + 0.05}]]
+label QB c metal1
+
+# static shields of the crossing, tied to the ground contacts and to the
+# dummy and well tap
+set shield_x [expr {$x_bl + 0.4}]
+m1_path $shield_x $shield_vss [expr {$cell_w - $shield_x}] $shield_vss
+m1_path $shield_x $shield_vvdd [expr {$cell_w - $shield_x}] $shield_vvdd
+foreach x [list $centre_x $axis [expr {$cell_w - $centre_x}]] {
+    m1_path $x $row_n $x $shield_vss
+}
+foreach x [list [slot 0] $axis [expr {$cell_w - [slot 0]}]] {
+    m1_path $x $row_p $x $shield_vvdd
+}
+
+# substrate and well taps on the axis
+centred psubdiff     $axis $row_n 0.205 0.205
+centred psubdiffcont $axis $row_n 0.085 0.085
+centred locali       $axis $row_n 0.085 0.165
+li_to_m1 $axis $row_n
+m1_to_m2 $axis $row_n
+centred nsubdiff     $axis $row_p 0.205 0.205
+centred nsubdiffcont $axis $row_p 0.085 0.085
+centred locali       $axis $row_p 0.085 0.165
+li_to_m1 $axis $row_p
+m1_to_m2 $axis $row_p
+
+# m2 lines and bands
+foreach line [list $line_wl $line_cna0 $line_cna1 $line_cnb0 $line_cnb1 \
+        $line_cpa0 $line_cpa1 $line_cpb0 $line_cpb1 $line_vpu] {
+    m2_line $line 0 $cell_w
+}
+foreach band [list $band_vss $band_vvdd] {
+    paint_box metal2 0 [lindex $band 0] $cell_w [lindex $band 1]
+}
 
 # ------------------------------------------------------------------------------
 # Tile
@@ -277,7 +332,7 @@ m2_line $line_vss 0 $cell_w
 
 load mobilekey_tile
 
-# cells, mirrored about the tile centre
+# cells, mirrored about the tile centre, pull-up rows outward
 proc place_cell {name x y flip_x flip_y} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell mobilekey_cell
@@ -288,61 +343,61 @@ proc place_cell {name x y flip_x flip_y} {
 }
 set column_1 [expr {$margin_l + $cell_w + $seam}]
 set right_edge [expr {$column_1 + $cell_w}]
-place_cell XCELL00 $margin_l  $strip 0 0
-place_cell XCELL01 $column_1  $strip 1 0
-place_cell XCELL10 $margin_l  [expr {$strip + $cell_h}] 0 1
-place_cell XCELL11 $column_1  [expr {$strip + $cell_h}] 1 1
+set middle [expr {$tile_h / 2}]
+place_cell XCELL00 $margin_l  $strip  0 1
+place_cell XCELL01 $column_1  $strip  1 1
+place_cell XCELL10 $margin_l  $middle 0 0
+place_cell XCELL11 $column_1  $middle 1 0
 
-# m2 lines of each row, in tile coordinates
-proc row_lines {y} {
-    global cell_h strip
-    return [list [expr {$strip + $y}] [expr {$strip + 2 * $cell_h - $y}]]
+# m2 lines of each row as (low, high) pairs in tile coordinates
+proc in_rows {low high} {
+    global middle
+    return [list [expr {$middle - $high}] [expr {$middle - $low}] \
+        [expr {$middle + $low}] [expr {$middle + $high}]]
 }
-proc turned {y} {
-    global cell_h
-    return [expr {$cell_h - $y}]
+proc row_lines {y} {
+    return [in_rows [expr {$y - 0.13}] [expr {$y + 0.13}]]
 }
 array set lines [list \
-    VVDD [concat [row_lines $line_vvdd] [row_lines [turned $line_vvdd]]] \
-    VPU0 [list [expr {$strip + $line_vpu}] [expr {$strip + [turned $line_vpu]}]] \
-    VPU1 [list [expr {$tile_h - $strip - $line_vpu}] [expr {$strip + $cell_h + $line_vpu}]] \
+    VVDD [in_rows {*}$band_vvdd] \
+    VSS  [in_rows {*}$band_vss] \
+    VPU0 [lrange [row_lines $line_vpu] 0 1] \
+    VPU1 [lrange [row_lines $line_vpu] 2 3] \
+    WL0  [lrange [row_lines $line_wl] 0 1] \
+    WL1  [lrange [row_lines $line_wl] 2 3] \
     CPA0 [row_lines $line_cpa0] \
     CPA1 [row_lines $line_cpa1] \
-    CPB0 [row_lines [turned $line_cpa0]] \
-    CPB1 [row_lines [turned $line_cpa1]] \
+    CPB0 [row_lines $line_cpb0] \
+    CPB1 [row_lines $line_cpb1] \
     CNA0 [row_lines $line_cna0] \
     CNA1 [row_lines $line_cna1] \
-    CNB0 [row_lines [turned $line_cna0]] \
-    CNB1 [row_lines [turned $line_cna1]] \
-    WL0  [list [expr {$strip + $line_wl}]] \
-    WL1  [list [expr {$strip + 2 * $cell_h - $line_wl}]] \
-    VSS  [row_lines $line_vss]]
+    CNB0 [row_lines $line_cnb0] \
+    CNB1 [row_lines $line_cnb1]]
 
 foreach net [array names lines] {
-    foreach y $lines($net) {
-        m2_line $y 0 $margin_l
-        m2_line $y [expr {$margin_l + $cell_w}] $column_1
-        m2_line $y $right_edge $tile_w
+    foreach {low high} $lines($net) {
+        paint_box metal2 0 $low $margin_l $high
+        paint_box metal2 [expr {$margin_l + $cell_w}] $low $column_1 $high
+        paint_box metal2 $right_edge $low $tile_w $high
     }
 }
 
-# n-well over the strips, margins and seam
-set well_low  [expr {$strip + [turned [expr {$row_p - 0.71}]]}]
-set well_high [expr {$strip + $row_p - 0.71}]
-paint_box nwell 0 0 $tile_w $strip
-paint_box nwell 0 [expr {$tile_h - $strip}] $tile_w $tile_h
-foreach {y1 y2} [list 0 $well_low $well_high [expr {$tile_h - $well_high}] \
-        [expr {$tile_h - $well_low}] $tile_h] {
+# n-well over the strips, and over the margins and seam beside the pull-up rows
+set well [expr {$strip + $cell_h - $row_p + 0.71}]
+foreach {y1 y2} [list 0 $well [expr {$tile_h - $well}] $tile_h] {
     paint_box nwell 0 $y1 $margin_l $y2
     paint_box nwell [expr {$margin_l + $cell_w}] $y1 $column_1 $y2
     paint_box nwell $right_edge $y1 $tile_w $y2
 }
+paint_box nwell 0 0 $tile_w $strip
+paint_box nwell 0 [expr {$tile_h - $strip}] $tile_w $tile_h
 
 # straps that join the rows
 proc strap {x net y1 y2} {
     global lines
     paint_box metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    foreach y $lines($net) {
+    foreach {low high} $lines($net) {
+        set y [expr {($low + $high) / 2}]
         if {$y > $y1 && $y < $y2} {
             paint_box via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
             paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -365,7 +420,6 @@ foreach net {VSS VVDD CPA0 CPA1 CNA0 CNA1} {
 foreach net {VSS VVDD CPB0 CPB1 CNB0 CNB1} {
     strap $strap_x($net,right) $net 0.07 [expr {$tile_h - 0.07}]
 }
-set middle [expr {$tile_h / 2}]
 strap $strap_x(VPU,left) VPU0 0.07 [expr {$middle - 0.2}]
 strap $strap_x(VPU,left) VPU1 [expr {$middle + 0.2}] [expr {$tile_h - 0.07}]
 
@@ -387,10 +441,8 @@ foreach x [list $x_bl0 $x_blb0 $x_blb1 $x_bl1] {
 
 # Row-end dummies stand as far out as the other column's devices stand across
 # the seam, so the devices at both ends of a row see the same spacing.
-set rows_n [list [expr {$strip + $row_n}] [expr {$strip + [turned $row_n]}] \
-    [expr {$tile_h - $strip - $row_n}] [expr {$tile_h - $strip - [turned $row_n]}]]
-set rows_p [list [expr {$strip + $row_p}] [expr {$strip + [turned $row_p]}] \
-    [expr {$tile_h - $strip - $row_p}] [expr {$tile_h - $strip - [turned $row_p]}]]
+set rows_n [list [expr {$middle - $row_n}] [expr {$middle + $row_n}]]
+set rows_p [list [expr {$middle - $row_p}] [expr {$middle + $row_p}]]
 set dummy_l [expr {$margin_l - $slot0 - $seam}]
 set dummy_r [expr {$right_edge + $seam + $slot0}]
 set count 0
@@ -410,14 +462,14 @@ foreach {kind rows w l rail pad} [list nfet $rows_n $pulldown_w $pulldown_l VSS 
 
 # edge dummy rows, where the next tile's pull-up rows would be
 set columns [list $dummy_l]
-foreach index {0 1 2 3 4} {
-    lappend columns [expr {$margin_l + [slot $index]}]
-}
-foreach index {4 3 2 1 0} {
-    lappend columns [expr {$right_edge - [slot $index]}]
+foreach left [list $margin_l $column_1] {
+    foreach index {0 1 2 3 4} {
+        lappend columns [expr {$left + [slot $index]}] [expr {$left + $cell_w - [slot $index]}]
+    }
 }
 lappend columns $dummy_r
-foreach y [list [expr {$strip - [turned $row_p]}] [expr {$tile_h - $strip + [turned $row_p]}]] {
+set edge [expr {$cell_h - $row_p}]
+foreach y [list [expr {$strip - $edge}] [expr {$tile_h - $strip + $edge}]] {
     foreach x $columns {
         device pfet XDUMMY$count $x $y $pullup_w $pullup_l
         incr count
@@ -434,13 +486,17 @@ proc port_label {name layer x y} {
     box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
     label $name c $layer
 }
+proc line_centre {net} {
+    global lines
+    return [expr {([lindex $lines($net) 0] + [lindex $lines($net) 1]) / 2}]
+}
 set y_label [expr {$tile_h - 0.4}]
 port_label BL0  metal1 $x_bl0  $y_label
 port_label BLB0 metal1 $x_blb0 $y_label
 port_label BL1  metal1 $x_bl1  $y_label
 port_label BLB1 metal1 $x_blb1 $y_label
-port_label WL0  metal2 0.3 [lindex $lines(WL0) 0]
-port_label WL1  metal2 0.3 [lindex $lines(WL1) 0]
+port_label WL0  metal2 0.3 [line_centre WL0]
+port_label WL1  metal2 0.3 [line_centre WL1]
 port_label VPU0 metal1 $strap_x(VPU,left) [expr {$middle / 2}]
 port_label VPU1 metal1 $strap_x(VPU,left) [expr {1.5 * $middle}]
 foreach net {CPA0 CPA1 CNA0 CNA1 VVDD VSS} {

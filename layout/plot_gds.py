@@ -10,7 +10,7 @@ import klayout.lay as lay
 # (width, height) in pixels and the (layer, datatype) pairs shown, by view
 VIEWS = {
     # wells, diffusion, poly, li, metal 1 and 2, their contacts and the labels
-    "tile": ((660, 960), {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
+    "tile": ((960, 640), {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44),
                           (68, 20), (68, 44), (69, 20), (67, 5), (68, 5), (69, 5)}),
     # metals 1 to 5 and their vias
     "routed": ((600, 600), {(68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44),

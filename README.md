@@ -397,25 +397,73 @@ stability or start-up bench applies.
 ## 6. Layout
 
 The drawn core is the 2 x 2 tile, written by `layout/mobilekey_tile.tcl`, one Magic script that
-places the kit's device generators and draws the wiring by hand. One cell is drawn with side B as
-side A turned by 180 degrees, so both halves carry identical wiring, and the tile places it four
-times mirrored in x and y. A row of dummy devices runs along the top and bottom edges and dummies
-close every device row. A VSS shield runs between the two columns and outside each BL, so BL and
-BLB see the same neighbours. `make layout` draws the tile into `build/layout/` and runs Magic's
-full rules and the kit's KLayout deck through signoff. `make extract` extracts capacitance, matches
-the schematic with Netgen and runs the KLayout deck on the GDS once more. The figures of the
-extraction (run L1, `signoff run signoff/mobilekey_tile.toml`) are given below.
+places the kit's device generators and draws the wiring by hand. Side A of a cell fills its left
+half and side B is drawn as its mirror image about the vertical centre line, with BL and BLB at the
+two outer edges. In each half the pull-down row holds the access device and branches 0 and 1,
+which are mirror images about the ground contact, and the pull-up row above holds a dummy and
+branches 0 and 1, mirror images about the VPU contact. Every m2 line (WL, VPU, VVDD, VSS and the
+eight challenge lines) runs across the whole cell, so a line couples to Q in one half as it
+couples to QB in the other. The challenge gate stubs all run to the last track of their group, so
+branch positions 0 and 1 carry the same metal and differ only in the via. Q and QB cross the axis
+between the two rows on two m1 tracks of the same length, each from its own row ends to the other
+side's inverter gates, with a VSS track below, a VVDD track above and the ground band over both.
+Only the taps, the static shields and the lines of nets that are their own mirror image touch the
+axis.
+
+The tile places the cell four times, mirrored in x and y, with both pull-up rows turned outward.
+A row of dummy pull-ups runs along the top and bottom edges and dummies close every device row. A
+VSS shield runs between the two columns and outside each BL, so BL and BLB see the same neighbours.
+`make layout` draws the tile into `build/layout/` and runs Magic's full rules and the kit's KLayout
+deck through signoff. `make extract` extracts capacitance, matches the schematic with Netgen and
+runs the KLayout deck on the GDS once more. The labels Q and QB name the cell nodes in the
+extraction (xcell00_q). The figures of the extraction (run L2) are given below. The mirrored cell
+is 30 % larger than the cell of run L1, whose side B was side A turned by 180 degrees, and the tile
+21 % larger.
 
 | Figure | Value |
 |---|---|
-| tile | 18.64 x 27.08 um, 504.8 um2 |
-| one cell | 5.57 x 10.73 um, 59.8 um2 |
-| wiring capacitance of the tile | 202.9 fF |
-| BL, BLB of each column | 5.462, 5.493 fF |
-| Q, QB of each cell | 3.529, 3.538 fF |
+| tile | 30.64 x 19.91 um, 610.0 um2 |
+| one cell | 11.57 x 6.745 um, 78.0 um2 |
+| wiring capacitance of the tile | 246.0 fF |
+| BL, BLB of each column | 4.285, 4.285 fF |
+| Q, QB of each cell | 3.895, 3.892 fF |
 | DRC (Magic and KLayout), LVS | clean, match |
 
-![Drawn 2 x 2 tile, from the layout script, run L1](doc/tile_layout.png)
+`python3 layout/couplings.py build/extracted/mobilekey_tile.spice` prints the wiring coupling of
+every line to Q and QB of each cell and the totals of the tile's lines. The next table gives cell
+00 (run L2, in aF). The other cells give the same figures within 0.1 aF. A challenge line keeps
+about 5 to 6 aF more on the node of its own side, from its gate stub, and its mirror line the same
+on the other node. Every legal challenge enables as many branches on each side, so over the 25
+challenges the enabled pull-up lines leave -1.0 to 0.6 aF between Q and QB and the enabled
+pull-down lines -0.6 to 1.6 aF. In run L1 the wordline coupled 42.7 aF more to QB, BL and BLB
+together 21.6 aF more to Q, and the enabled challenge lines up to 72 aF (pull-up) and 91 aF
+(pull-down) more to one node.
+
+| Line | Q | QB | Q - QB |
+|---|---:|---:|---:|
+| WL, own row | 10.4 | 10.5 | -0.0 |
+| WL, other row | 1.0 | 1.0 | 0.0 |
+| BL | 52.2 | 5.7 | 46.5 |
+| BLB | 5.7 | 52.2 | -46.5 |
+| VPU, own row | 66.7 | 66.6 | 0.1 |
+| VPU, other row | 0.0 | 0.0 | 0.0 |
+| CPA0 | 13.7 | 8.2 | 5.5 |
+| CPA1 | 11.9 | 7.3 | 4.6 |
+| CPB0 | 6.9 | 12.4 | -5.5 |
+| CPB1 | 6.7 | 11.6 | -4.9 |
+| CNA0 | 17.7 | 11.4 | 6.3 |
+| CNA1 | 13.9 | 8.6 | 5.3 |
+| CNB0 | 8.5 | 14.5 | -6.0 |
+| CNB1 | 8.4 | 13.1 | -4.7 |
+| VVDD | 574.1 | 1224.2 | -650.1 |
+| VSS | 2098.6 | 1437.6 | 661.0 |
+| total of the node | 3895.4 | 3891.5 | 3.9 |
+
+Note that BL and BLB switch together, and their sum couples equally to both nodes. The static
+lines split unequally (the QB crossing runs beside the VVDD shield), but the totals of the nodes
+agree within 4 aF.
+
+![Drawn 2 x 2 tile, from the layout script, run L2](doc/tile_layout.png)
 
 ## 7. Review runs
 
@@ -568,7 +616,8 @@ says. Runs from B0 on were made on 2026-12-24.
 | D9 | resolve bench, row rail, unequal column loads | tt at 1.98 V and 85 C |
 | M1 | stats, as D3 | tt, 32 |
 | X1 | block benches and disturb at the crossings (`make crossings`) | six crossings and tt |
-| L1 | `signoff run signoff/mobilekey_tile.toml` | tt, ss_cold, ff_hot |
+| L1 | `signoff run signoff/mobilekey_tile.toml`, side B turned by 180 degrees | tt, ss_cold, ff_hot |
+| L2 | `signoff run signoff/mobilekey_tile.toml --only lock,pex,lvs,drc` and `make extract` on the mirrored cell, couplings by `layout/couplings.py` | none |
 | D10 | macro, DIS held through the first half of release | sf_cold and tt, 2 |
 | D11 | stats, as D10, both rows on one set of drivers | tt, 16 |
 | D12 | stats, macro and leakage, as D11 with the precharge interlocked with DIS | tt (leakage ff_hot), 16 and 2 |

@@ -296,3 +296,14 @@ With the READ rule the sequencer grew to 1,222 cells, and the power grid put a m
 right edge of its core whose via stacks reached four met3 pins (DIS, ISO, LINE[4],
 CHALLENGE[5]), so detailed routing stopped at 8 spacing violations. The core margin is now 4 um,
 which keeps the pins clear of the grid, and the route is clean (run FL3).
+
+## 31. Head start from a cell turned by 180 degrees
+
+The first drawn cell was side A with side B turned by 180 degrees about the cell centre, while the
+wordline and the bitlines were not turned with it. The wordline coupled 42.7 aF more to QB than to
+Q, BL and BLB together 21.6 aF more to Q, and each challenge line up to 106 aF more to one node
+(run L1), so every cell floated with Q about 7 mV above QB when the wordline fell and the macro's
+evaluations held about 69 % ones. The cell is now drawn mirror-symmetric about its vertical centre
+line, with every m2 line across the whole cell and Q and QB crossing the axis on two shielded m1
+tracks of equal length. The wordline, VPU and the sum of the bitlines now couple equally to both
+nodes within 0.1 aF, and the node totals agree within 4 aF (run L2).
