@@ -40,14 +40,14 @@ set axis        [expr {$slot0 + 5 * $pitch}]
 set cell_w      [expr {2 * $axis}]
 set row_n       [expr {0.25 + 4 * $track + $pad_n}]
 
-# Between the rows, Q and QB cross the axis on two m1 tracks, shielded from
-# the rows by a VSS track below and a VVDD track above, so both crossing
-# wires see a static line and the other node beside them.
-set shield_vss  [expr {$row_n + 0.415}]
-set cross_q     [expr {$shield_vss + $track}]
+# Q and QB cross the axis on two m1 tracks between two VSS tracks, so each
+# sees ground on one side and the other node on the other. The upper gap is
+# 0.05 um wider to keep QB off the pull-ups' n-well, which is VVDD.
+set shield_low  [expr {$row_n + 0.415}]
+set cross_q     [expr {$shield_low + $track}]
 set cross_qb    [expr {$cross_q + $track}]
-set shield_vvdd [expr {$cross_qb + $track}]
-set row_p       [expr {$shield_vvdd + 0.415}]
+set shield_high [expr {$cross_qb + $track}]
+set row_p       [expr {$shield_high + 0.465}]
 set cell_h      [expr {$row_p + $pad_p + 4 * $track + 0.25}]
 set centre_x    [expr {$slot0 + 2.5 * $pitch}]
 
@@ -66,8 +66,8 @@ set line_vpu    [expr {$line_cpa0 + 4 * $track}]
 
 # static bands, ground over the pull-down row and the crossing with both
 # its shields, VVDD over the pull-up row
-set band_vss    [list [expr {$row_n - 0.16}] [expr {$shield_vvdd + 0.115}]]
-set band_vvdd   [list [expr {$shield_vvdd + 0.255}] [expr {$row_p + 0.2}]]
+set band_vss    [list [expr {$row_n - 0.16}] [expr {$shield_high + 0.13}]]
+set band_vvdd   [list [expr {$shield_high + 0.27}] [expr {$row_p + 0.2}]]
 
 # bitline spine
 set x_bl        [expr {$slot0 - 0.6}]
@@ -293,16 +293,19 @@ label Q c metal1
 box values [um [expr {$axis - 0.05}]] [um [expr {$cross_qb - 0.05}]] [um [expr {$axis + 0.05}]] [um [expr {$cross_qb + 0.05}]]
 label QB c metal1
 
-# static shields of the crossing, tied to the ground contacts and to the
-# dummy and well tap
+# Ground shields of the crossing, the lower one tied to the ground contacts
+# and the upper one to the ground band. The upper vias stand clear of the QB
+# contacts, with both enclosures widened along x to keep the m1 spacing to QB.
 set shield_x [expr {$x_bl + 0.4}]
-m1_path $shield_x $shield_vss [expr {$cell_w - $shield_x}] $shield_vss
-m1_path $shield_x $shield_vvdd [expr {$cell_w - $shield_x}] $shield_vvdd
+m1_path $shield_x $shield_low [expr {$cell_w - $shield_x}] $shield_low
+m1_path $shield_x $shield_high [expr {$cell_w - $shield_x}] $shield_high
 foreach x [list $centre_x $axis [expr {$cell_w - $centre_x}]] {
-    m1_path $x $row_n $x $shield_vss
+    m1_path $x $row_n $x $shield_low
 }
-foreach x [list [slot 0] $axis [expr {$cell_w - [slot 0]}]] {
-    m1_path $x $row_p $x $shield_vvdd
+foreach x [list [slot 2] [slot 3] [expr {$cell_w - [slot 3]}] [expr {$cell_w - [slot 2]}]] {
+    centred via1   $x $shield_high 0.13 0.13
+    centred metal1 $x $shield_high 0.16 0.13
+    centred metal2 $x $shield_high 0.16 0.13
 }
 
 # substrate and well taps on the axis

@@ -406,9 +406,12 @@ eight challenge lines) runs across the whole cell, so a line couples to Q in one
 couples to QB in the other. The challenge gate stubs all run to the last track of their group, so
 branch positions 0 and 1 carry the same metal and differ only in the via. Q and QB cross the axis
 between the two rows on two m1 tracks of the same length, each from its own row ends to the other
-side's inverter gates, with a VSS track below, a VVDD track above and the ground band over both.
-Only the taps, the static shields and the lines of nets that are their own mirror image touch the
-axis.
+side's inverter gates. The pair lies between two VSS tracks and under the ground band, so each
+node has ground on one side and the other node on the other. The lower VSS track is tied to the
+ground contacts and the upper one to the ground band through four vias. The upper track stands
+0.05 um further from the pull-up row than the lower one from the pull-down row, which keeps the QB
+track clear of the pull-ups' n-well (VVDD). Only the taps, the static shields and the lines of
+nets that are their own mirror image touch the axis.
 
 The tile places the cell four times, mirrored in x and y, with both pull-up rows turned outward.
 A row of dummy pull-ups runs along the top and bottom edges and dummies close every device row. A
@@ -416,26 +419,27 @@ VSS shield runs between the two columns and outside each BL, so BL and BLB see t
 `make layout` draws the tile into `build/layout/` and runs Magic's full rules and the kit's KLayout
 deck through signoff. `make extract` extracts capacitance, matches the schematic with Netgen and
 runs the KLayout deck on the GDS once more. The labels Q and QB name the cell nodes in the
-extraction (xcell00_q). The figures of the extraction (run L2) are given below. The mirrored cell
-is 30 % larger than the cell of run L1, whose side B was side A turned by 180 degrees, and the tile
-21 % larger.
+extraction (xcell00_q). The figures of the extraction (run L3) are given below. The mirrored cell
+of run L2 was 30 % larger than the cell of run L1, whose side B was side A turned by 180 degrees,
+and its tile 21 % larger. The wider gap above the crossing in run L3 adds 0.05 um to the cell's
+height, 0.7 % to the area of the cell and 0.5 % to that of the tile.
 
 | Figure | Value |
 |---|---|
-| tile | 30.64 x 19.91 um, 610.0 um2 |
-| one cell | 11.57 x 6.745 um, 78.0 um2 |
-| wiring capacitance of the tile | 246.0 fF |
-| BL, BLB of each column | 4.285, 4.285 fF |
-| Q, QB of each cell | 3.895, 3.892 fF |
+| tile | 30.64 x 20.01 um, 613.1 um2 |
+| one cell | 11.57 x 6.795 um, 78.6 um2 |
+| wiring capacitance of the tile | 246.4 fF |
+| BL, BLB of each column | 4.299, 4.299 fF |
+| Q, QB of each cell | 3.906, 3.906 fF |
 | DRC (Magic and KLayout), LVS | clean, match |
 
 `python3 layout/couplings.py build/extracted/mobilekey_tile.spice` prints the wiring coupling of
 every line to Q and QB of each cell and the totals of the tile's lines. The next table gives cell
-00 (run L2, in aF). The other cells give the same figures within 0.1 aF. A challenge line keeps
+00 (run L3, in aF). The other cells give the same figures within 0.3 aF. A challenge line keeps
 about 5 to 6 aF more on the node of its own side, from its gate stub, and its mirror line the same
 on the other node. Every legal challenge enables as many branches on each side, so over the 25
-challenges the enabled pull-up lines leave -1.0 to 0.6 aF between Q and QB and the enabled
-pull-down lines -0.6 to 1.6 aF. In run L1 the wordline coupled 42.7 aF more to QB, BL and BLB
+challenges the enabled pull-up lines leave -0.90 to 0.58 aF between Q and QB and the enabled
+pull-down lines -0.59 to 1.65 aF. In run L1 the wordline coupled 42.7 aF more to QB, BL and BLB
 together 21.6 aF more to Q, and the enabled challenge lines up to 72 aF (pull-up) and 91 aF
 (pull-down) more to one node.
 
@@ -443,27 +447,30 @@ together 21.6 aF more to Q, and the enabled challenge lines up to 72 aF (pull-up
 |---|---:|---:|---:|
 | WL, own row | 10.4 | 10.5 | -0.0 |
 | WL, other row | 1.0 | 1.0 | 0.0 |
-| BL | 52.2 | 5.7 | 46.5 |
-| BLB | 5.7 | 52.2 | -46.5 |
+| BL | 52.7 | 5.8 | 46.9 |
+| BLB | 5.8 | 52.7 | -46.9 |
 | VPU, own row | 66.7 | 66.6 | 0.1 |
 | VPU, other row | 0.0 | 0.0 | 0.0 |
 | CPA0 | 13.7 | 8.2 | 5.5 |
-| CPA1 | 11.9 | 7.3 | 4.6 |
+| CPA1 | 11.8 | 7.2 | 4.6 |
 | CPB0 | 6.9 | 12.4 | -5.5 |
 | CPB1 | 6.7 | 11.6 | -4.9 |
 | CNA0 | 17.7 | 11.4 | 6.3 |
-| CNA1 | 13.9 | 8.6 | 5.3 |
+| CNA1 | 13.9 | 8.6 | 5.4 |
 | CNB0 | 8.5 | 14.5 | -6.0 |
 | CNB1 | 8.4 | 13.1 | -4.7 |
-| VVDD | 574.1 | 1224.2 | -650.1 |
-| VSS | 2098.6 | 1437.6 | 661.0 |
-| total of the node | 3895.4 | 3891.5 | 3.9 |
+| VVDD | 372.0 | 378.5 | -6.5 |
+| VSS | 2315.9 | 2302.1 | 13.8 |
+| total of the node | 3906.2 | 3905.6 | 0.6 |
 
-Note that BL and BLB switch together, and their sum couples equally to both nodes. The static
-lines split unequally (the QB crossing runs beside the VVDD shield), but the totals of the nodes
-agree within 4 aF.
+Note that BL and BLB switch together, and their sum couples equally to both nodes. VVDD is not
+static while the cells decide, because it droops through the header when VPU rises, so the static
+lines are held equal too. The 6.5 aF left on VVDD turns a 30 mV droop into about 0.03 mV between
+nodes of about 7 fF each. The differences left on VVDD and VSS come from the rows, since the
+pull-down row (ground) lies nearer the Q track and the pull-up row (VVDD) nearer the QB track. In run L2, with a VVDD track above the crossing, VVDD coupled 650.1 aF more
+to QB and VSS 661.0 aF more to Q.
 
-![Drawn 2 x 2 tile, from the layout script, run L2](doc/tile_layout.png)
+![Drawn 2 x 2 tile, from the layout script, run L3](doc/tile_layout.png)
 
 ## 7. Review runs
 
@@ -618,6 +625,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | X1 | block benches and disturb at the crossings (`make crossings`) | six crossings and tt |
 | L1 | `signoff run signoff/mobilekey_tile.toml`, side B turned by 180 degrees | tt, ss_cold, ff_hot |
 | L2 | `signoff run signoff/mobilekey_tile.toml --only lock,pex,lvs,drc` and `make extract` on the mirrored cell, couplings by `layout/couplings.py` | none |
+| L3 | as L2 with the crossing between two VSS tracks, and the planted LVS fault by `--only faults` | none |
 | D10 | macro, DIS held through the first half of release | sf_cold and tt, 2 |
 | D11 | stats, as D10, both rows on one set of drivers | tt, 16 |
 | D12 | stats, macro and leakage, as D11 with the precharge interlocked with DIS | tt (leakage ff_hot), 16 and 2 |

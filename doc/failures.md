@@ -307,3 +307,15 @@ evaluations held about 69 % ones. The cell is now drawn mirror-symmetric about i
 line, with every m2 line across the whole cell and Q and QB crossing the axis on two shielded m1
 tracks of equal length. The wordline, VPU and the sum of the bitlines now couple equally to both
 nodes within 0.1 aF, and the node totals agree within 4 aF (run L2).
+
+## 32. Head start from the supply coupling of the crossing
+
+In run L2, Q and QB crossed the axis on two m1 tracks with a VSS track below and a VVDD track
+above, so the QB track ran beside VVDD and the Q track beside VSS. VVDD coupled 1224.2 aF to QB and
+574.1 aF to Q, and VSS 661.0 aF more to Q than to QB. VVDD is not static while the cells decide,
+because it droops through the header when VPU rises at mid-release. On nodes of about 7 fF, a 30 mV
+droop then gives Q a head start of about 0.65 / 7 x 30 = 2.8 mV, more than the tile's allowance
+for its release offset (5 % of the 39.5 mV spread of the decision variable, about 2 mV). The
+crossing now lies between two VSS tracks, the upper one tied to the ground band by vias, and the
+gap above it is 0.05 um wider to keep QB clear of the pull-ups' n-well. VVDD now couples 6.5 aF
+more to QB and VSS 13.8 aF more to Q, and the cell is 0.7 % larger (run L3).
