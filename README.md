@@ -220,7 +220,7 @@ Every figure below comes from transistor-level simulation, except those of the r
 (Python, from the model bench's transistor runs), the logic bench (RTL) and the flow (OpenROAD and
 the routed netlist). The datasheet, `doc/datasheet.md`, gathers them by function. The 2 x 2 tile is
 simulated from its extracted layout in every bench that contains it (rows 0 and 1 of the macro,
-the disturb, reset and resolve benches). The other blocks are schematics with estimated wire loads
+the disturb, reset, resolve and tile benches). The other blocks are schematics with estimated wire loads
 and junction areas. The stats bench is built from schematic bitcells, as the specification sets
 its rows. `signoff` prints every row of the macro configuration as "on the schematic", because
 the configuration is of kind models; the source given here is the one that the bench simulates.
@@ -228,7 +228,7 @@ All runs use fixed seeds 1 and up and are listed in section 10.
 
 ### 5.1 Rows of the project's own
 
-The project adds rows of its own to the macro configuration and one to the tile's, given in the
+The project adds rows of its own to the macro configuration and two to the tile's, given in the
 next table.
 
 | Row | Figure | Limit | Corners, seeds | Value | Source, run | Status |
@@ -244,7 +244,8 @@ next table.
 | model_offset | largest offset of the nominal cell over challenge classes and conditions, share of the mismatch spread of D | at most 10 % | tt | 0.00017 % | model, MD4 | met |
 | control_glitches | pulses under 2 ns on the analog controls of the routed sequencer with SDF | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
 | gate_agreement, gate_outputs | samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
-| tile_resolve | extracted tile, time from DIS falling to 80 % of the supply across the nodes | at most 30 ns | tt, ss_cold, ff_hot | 5.44 ns (ss_cold) | extracted tile, S4 | met |
+| release_offset | start difference at which the decision of an unmismatched cell turns, share of the 39.5 mV spread of D (section 5.6) | at most 5 % | tt, ss_cold, ff_hot | 43.9 % (ff_hot, 17.3 mV) | extracted tile, T1 | missed, pending |
+| tile_resolve | time from DIS falling to 80 % of VVDD across the nodes, from the balance point plus and minus 6, 1 and 0.1 mV (section 5.6) | at most 10 ns | tt, ss_cold, ff_hot | 12.21 ns (ss_cold) | extracted tile, T1 | missed, pending |
 
 ### 5.2 Macro
 
@@ -394,6 +395,44 @@ counts as flipped.
 The macro needs no bias current and contains no feedback amplifier or self-biased block, so no
 stability or start-up bench applies.
 
+### 5.6 Release of the drawn tile
+
+The tile bench (`benches/tile.sp`) runs one reset, release and read of row 0 of the extracted tile
+with no mismatch, as the sequencer times them, through the macro's header, control, precharge,
+challenge, wordline and rail drivers. Columns 0 and 1 carry their own column load, precharge stage
+and sense amplifier. The other 14 columns are lumped as in the disturb bench, so their gates and
+wiring load every control, row and challenge line, but their cells draw no current from VPU0. Row
+1 holds alternate states. A DC source in series with BLB at the tile's pin sets the start
+difference: while the wordline is high in reset QB follows the clamped bitline to that level above
+Q, and every later edge of BLB has the swing of BL. The time step is at most 20 ps throughout.
+
+The offset of a cell is the start difference at which its decision at the strobe turns, found by
+bisection within 25.6 mV until the bracket is under 0.02 mV. A positive offset means that the tile
+favours Q, so QB must start that far above Q to balance. Cells 00 and 01 (mirrored in x) are
+bisected in the same runs, on 0101_0101 and on the crossed challenge 0110_0110. release_offset is
+the largest magnitude of the four as a share of 39.5 mV, the spread of D at tt (run MD1), which is
+used at every corner. It compares a node difference with a threshold spread without conversion.
+From each balance point the cells then start 6, 1 and 0.1 mV to either side, each start must decide
+its own way, and tile_resolve is the slowest time from DIS_D at half the supply until the nodes are
+80 % of VVDD apart. A start that does not resolve within the run leaves its measure missing, and
+the run gives no value.
+
+The figures of the present drawing (run T1) and of the schematic tile in the same bench (run T2)
+are given in the next table.
+
+| Corner | Tile | 0101_0101, cell 00 (mV) | cell 01 (mV) | 0110_0110, cell 00 (mV) | cell 01 (mV) | release_offset | tile_resolve |
+|---|---|---|---|---|---|---|---|
+| tt | extracted, T1 | 15.29 | 10.26 | 12.94 | 7.96 | 38.7 % | 1.82 ns |
+| ss_cold | extracted, T1 | 16.11 | 10.39 | 16.13 | 10.56 | 40.8 % | 12.21 ns |
+| ff_hot | extracted, T1 | 17.33 | 10.12 | 15.37 | 8.24 | 43.9 % | 1.14 ns |
+T2ROWS
+
+The drawn cell favours Q by 8 to 17 mV, far beyond the row's 2 mV, as the mobilekey design review
+describes in its section 29, and the mirrored cell 01 by 6 to 7 mV less than cell 00. At ss_cold a start 0.1 mV from
+balance takes about 12 ns, and 1 mV about 7.8 ns, so the wordline rises for the read before such a
+cell has decided (failure note 31). Halving the step to 10 ps at tt (run T3) moved the offsets by
+T3OFFSET and the resolve time by T3RESOLVE.
+
 ## 6. Layout
 
 The drawn core is the 2 x 2 tile, written by `layout/mobilekey_tile.tcl`, one Magic script that
@@ -490,7 +529,8 @@ leave out the few seconds before and after.
 | leakage | | | 0.4 | 1 | 0.4 | default |
 | logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | default |
 | planted faults of the main configuration (macro model, logic, stats) | | | | 3 | 3.3 (wall) | as their benches |
-| tile configuration with its planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
+| tile (3 corners) | 404, 120 of them in the extracted tile | about 2,660 (T1) | 3.6 to 4.3 alone (T1) | 3 | not yet run in CI | 25 min |
+| tile configuration's planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
 | total, `time bash .ci/run` | | | 25.8 wall | | 145.4 (143.3 user, 2.1 system) | |
 
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
@@ -569,6 +609,9 @@ says. Runs from B0 on were made on 2026-12-24.
 | M1 | stats, as D3 | tt, 32 |
 | X1 | block benches and disturb at the crossings (`make crossings`) | six crossings and tt |
 | L1 | `signoff run signoff/mobilekey_tile.toml` | tt, ss_cold, ff_hot |
+| T1 | tile bench on the present drawing, `signoff sim signoff/mobilekey_tile.toml tile --corner CORNER` | tt, ss_cold, ff_hot |
+| T2 | as T1 on the schematic tile (`--schematic`) | tt, ss_cold, ff_hot |
+| T3 | as T1 with the step halved to 10 ps, in a copy of the deck under build/ that bisects 0101_0101 alone within 0.32 mV of T1's balance points | tt |
 | D10 | macro, DIS held through the first half of release | sf_cold and tt, 2 |
 | D11 | stats, as D10, both rows on one set of drivers | tt, 16 |
 | D12 | stats, macro and leakage, as D11 with the precharge interlocked with DIS | tt (leakage ff_hot), 16 and 2 |

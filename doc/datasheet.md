@@ -181,7 +181,8 @@ The project holds the design to further rows of its own, listed next.
 | Latest decision after DIS falls | at most 19.5 ns | five corners, 2 | 10.5 ns | extracted tile, MV4 |
 | Share of ones of each half-row, mean over the seeds | 34.2 to 65.8 % | tt, 16 | 45.2 and 52.9 % | schematic, S5 |
 | Cell offset of the model, share of the mismatch spread | at most 10 % | tt | 0.00002 % | model, MD1 |
-| Extracted tile, time to 80 % of the supply across the nodes | at most 30 ns | tt, ss cold, ff hot | 5.44 ns | extracted tile, S4 |
+| Extracted tile, start difference at which an unmismatched cell's decision turns, share of the spread of D | at most 5 % | tt, ss cold, ff hot | 43.9 % (17.3 mV, missed) | extracted tile, T1 |
+| Extracted tile, DIS to 80 % of VVDD across the nodes from 6, 1 and 0.1 mV off balance | at most 10 ns | tt, ss cold, ff hot | 12.21 ns (missed) | extracted tile, T1 |
 | Pulses under 2 ns on the sequencer's analog controls | 0 | slow and fast Liberty | 0 | routed netlist with SDF, FL2 |
 | Samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | routed netlist with SDF, FL2 |
 
