@@ -425,13 +425,21 @@ are given in the next table.
 | tt | extracted, T1 | 15.29 | 10.26 | 12.94 | 7.96 | 38.7 % | 1.82 ns |
 | ss_cold | extracted, T1 | 16.11 | 10.39 | 16.13 | 10.56 | 40.8 % | 12.21 ns |
 | ff_hot | extracted, T1 | 17.33 | 10.12 | 15.37 | 8.24 | 43.9 % | 1.14 ns |
-T2ROWS
+| tt | schematic, T2 | -0.01 | -0.01 | -0.11 | -0.11 | 0.27 % | 1.22 ns |
+| ss_cold | schematic, T2 | -0.01 | -0.01 | 1.57 | 1.57 | 3.97 % | 6.29 ns |
+| ff_hot | schematic, T2 | 0.01 | 0.01 | 1.23 | 1.23 | 3.12 % | 0.79 ns |
 
 The drawn cell favours Q by 8 to 17 mV, far beyond the row's 2 mV, as the mobilekey design review
-describes in its section 29, and the mirrored cell 01 by 6 to 7 mV less than cell 00. At ss_cold a start 0.1 mV from
-balance takes about 12 ns, and 1 mV about 7.8 ns, so the wordline rises for the read before such a
-cell has decided (failure note 31). Halving the step to 10 ps at tt (run T3) moved the offsets by
-T3OFFSET and the resolve time by T3RESOLVE.
+describes in its section 29, and the mirrored cell 01 by 5 to 7 mV less than cell 00. At ss_cold a
+start 0.1 mV from balance takes about 12 ns, and 1 mV about 7.8 ns, so the wordline rises for the
+read before such a cell has decided (failure note 31). The schematic tile, without the drawn wiring
+on its nodes, takes 6.3 ns there. On the schematic the crossed challenge still leans 1.2 to 1.6 mV
+towards Q at ss_cold and ff_hot, within the limit. Its cause is not established, and one candidate
+is the unequal wiring of the challenge lines that the lumped columns carry from run L1 (163 fF on
+CPA1 against 149 fF on CPB0, and 156 fF on CNA1 against 140 fF on CNB0). Halving the step to 10 ps
+at tt (run T3) moved the offsets by 0.015 mV (cell 00) and 0.005 mV (cell 01) on 0101_0101, and its
+slowest resolve time by 0.002 ns (1.810 and 1.808 ns), inside the 0.05 mV and 0.05 ns that the step
+is held to.
 
 ## 6. Layout
 
@@ -529,7 +537,7 @@ leave out the few seconds before and after.
 | leakage | | | 0.4 | 1 | 0.4 | default |
 | logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | default |
 | planted faults of the main configuration (macro model, logic, stats) | | | | 3 | 3.3 (wall) | as their benches |
-| tile (3 corners) | 404, 120 of them in the extracted tile | about 2,660 (T1) | 3.6 to 4.3 alone (T1) | 3 | not yet run in CI | 25 min |
+| tile (3 corners) | 404, 120 of them in the extracted tile | about 2,660 (T1) | 3.6 to 4.3, machine shared (T1) | 3 | not yet run in CI | 25 min |
 | tile configuration's planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
 | total, `time bash .ci/run` | | | 25.8 wall | | 145.4 (143.3 user, 2.1 system) | |
 

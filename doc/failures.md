@@ -301,10 +301,11 @@ which keeps the pins clear of the grid, and the route is clean (run FL3).
 
 The tile bench on the macro's release (run T1) found the drawn tile's regeneration too slow at
 ss_cold. From a start 6, 1 and 0.1 mV off the balance point a cell needs 5.1, 7.8 and 12.2 ns from
-DIS until its nodes are 80 % of VVDD apart, so at 0.1 mV the wordline rises for the read about
-2 ns before the cell has decided. At tt and ff_hot the slowest start takes 1.8 and 1.1 ns. The
-cause is the slow regeneration of the cell at 1.62 V and -40 C, whose time constant is 1.5 to
-1.9 ns by those three starts (4.3 ns more for each factor of ten below 1 mV). No fix is in the design yet. A later wordline rise
-(one more cycle of release) or a stronger regeneration would remove it, and until then tile_resolve
-stands on the pending list with its figure.
-
+DIS until its nodes are 80 % of VVDD apart, so at 0.1 mV the wordline rises for the read about 2 ns
+before the cell has decided. At tt and ff_hot the slowest start takes 1.8 and 1.1 ns. The cause is
+the slow regeneration of the drawn cell at 1.62 V and -40 C, whose time constant is 1.5 to 1.9 ns by
+those three starts (4.3 ns more for each factor of ten below 1 mV). The schematic tile in the same
+bench needs 6.3 ns (run T2), so the drawn parasitics roughly double the time. No fix is in
+the design yet. A later wordline rise (one more cycle of release), less node wiring or a stronger
+regeneration would remove it, and until then tile_resolve stands on the pending list with its
+figure.
