@@ -319,3 +319,16 @@ for its release offset (5 % of the 39.5 mV spread of the decision variable, abou
 crossing now lies between two VSS tracks, the upper one tied to the ground band by vias, and the
 gap above it is 0.05 um wider to keep QB clear of the pull-ups' n-well. VVDD now couples 6.5 aF
 more to QB and VSS 13.8 aF more to Q, and the cell is 0.7 % larger (run L3).
+
+## 33. Tile decisions that outlast the release half-cycle
+
+The tile bench on the macro's release (run T1) found the drawn tile's regeneration too slow at
+ss_cold. From a start 6, 1 and 0.1 mV off the balance point a cell needs 5.1, 7.8 and 12.2 ns from
+DIS until its nodes are 80 % of VVDD apart, so at 0.1 mV the wordline rises for the read about 2 ns
+before the cell has decided. At tt and ff_hot the slowest start takes 1.8 and 1.1 ns. The cause is
+the slow regeneration of the drawn cell at 1.62 V and -40 C, whose time constant is 1.5 to 1.9 ns by
+those three starts (4.3 ns more for each factor of ten below 1 mV). The schematic tile in the same
+bench needs 6.3 ns (run T2), so the drawn parasitics roughly double the time. No fix is in
+the design yet. A later wordline rise (one more cycle of release), less node wiring or a stronger
+regeneration would remove it, and until then tile_resolve stands on the pending list with its
+figure.
