@@ -19,7 +19,7 @@ from mobilekey.rawfile import RawFileError, read_raw
 from mobilekey import stimulus
 from mobilekey.stimulus import HALF_NS, PHASES, START_LINES, pwl, steps
 
-CELL = "mobilekey_bitcell"
+CELL = "mobilekey_bitcell_wired"
 STATS_DECK = "benches/stats.sp"
 SENSE_INPUT = "stats_sense_input"
 COLUMN_LOAD = "stats_column_load"

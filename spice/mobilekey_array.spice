@@ -24,12 +24,13 @@ XTILE7  BL14 BLB14 BL15 BLB15 WL0 WL1  VPU0 VPU1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 
 * Column 15, rows 2 to 7, full cells
 * ------------------------------------------------------------------------------
 
-XCELL2  BL15 BLB15 WL2  VPU2 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL3  BL15 BLB15 WL3  VPU3 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL4  BL15 BLB15 WL4  VPU4 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL5  BL15 BLB15 WL5  VPU5 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL6  BL15 BLB15 WL6  VPU6 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
-XCELL7  BL15 BLB15 WL7  VPU7 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell
+XCELL2  BL15 BLB15 WL2  VPU2 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
+XCELL3  BL15 BLB15 WL3  VPU3 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
+XCELL4  BL15 BLB15 WL4  VPU4 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
+XCELL5  BL15 BLB15 WL5  VPU5 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
+XCELL6  BL15 BLB15 WL6  VPU6 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
+XCELL7  BL15 BLB15 WL7  VPU7 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
+XWIRE15 BL15 BLB15 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
 
 * ------------------------------------------------------------------------------
 * Columns 0 to 14, rows 2 to 7, lumped
@@ -65,8 +66,23 @@ XWLGATE6  VSS WL6 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3
 XWLGATE7  VSS WL7 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3.654 pd=25.78 ps=25.78
 
 * ------------------------------------------------------------------------------
+* Drawn wiring of rows 2 to 7
+* ------------------------------------------------------------------------------
+
+XROWWIRE2  WL2 WL3 VPU2  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
+XROWWIRE3  WL3 WL2 VPU3  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
+XROWWIRE4  WL4 WL5 VPU4  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
+XROWWIRE5  WL5 WL4 VPU5  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
+XROWWIRE6  WL6 WL7 VPU6  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
+XROWWIRE7  WL7 WL6 VPU7  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
+
+* ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
+
+* Runs between the drivers, the precharge stages and the array, which are not
+* drawn. The wiring inside the array is in the tiles, the column loads and the
+* row estimates above.
 
 CWBL0    BL0   VSS  5f
 CWBLB0   BLB0  VSS  5f

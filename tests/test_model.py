@@ -244,13 +244,14 @@ def test_probe_models_add_the_step_to_delvto(case_header):
 
 def bitcell_text():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(root, "spice", "mobilekey_bitcell.spice")) as handle:
+    with open(os.path.join(root, "spice", "mobilekey_bitcell_wired.spice")) as handle:
         return handle.read()
 
 
 def test_read_cell_finds_every_branch():
     ports, devices, others = bench.read_cell(bitcell_text())
-    assert ports[:4] == ["BL", "BLB", "WL", "VPU"] and not others
+    assert ports[:4] == ["BL", "BLB", "WL", "VPU"]
+    assert others and all(card.upper().startswith("CW") for card in others)
     roles = {device.name.upper(): (device.role, device.bit) for device in devices}
     assert roles["XACCA"] == ("access", None)
     assert roles["XUPIA1"] == ("inverter", 1) and roles["XUPCB0"] == ("challenge", 2)
@@ -262,7 +263,7 @@ def test_read_cell_rejects_a_missing_branch():
     with pytest.raises(bench.BenchError, match="8 branches"):
         bench.read_cell(text)
     with pytest.raises(bench.BenchError, match="no subcircuit"):
-        bench.read_cell(text.replace("mobilekey_bitcell", "other_cell"))
+        bench.read_cell(text.replace("mobilekey_bitcell_wired", "other_cell"))
 
 
 def test_probe_cell_changes_one_device():
@@ -531,3 +532,12 @@ def test_stats_rates_reject_garbage(tmp_path):
         stats_rates(str(tmp_path / "short"))
     with pytest.raises(FileNotFoundError):
         stats_rates(str(tmp_path / "absent"))
+
+
+def test_wired_cell_has_the_devices_of_the_drawn_cell():
+    def device_cards(name, cell):
+        with open(os.path.join(ROOT, "spice", name)) as handle:
+            _, body = bench.subckt_block(handle.read(), cell)
+        return [line.split() for line in body if line[0] in "xX"]
+    assert device_cards("mobilekey_bitcell_wired.spice", "mobilekey_bitcell_wired") == \
+        device_cards("mobilekey_bitcell.spice", "mobilekey_bitcell")

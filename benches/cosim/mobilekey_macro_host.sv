@@ -84,6 +84,20 @@ module mobilekey_macro_host (
 
     always @(negedge dis) if (ready) mark(RELEASE_STEPS);
 
+    // The wordline falls on the clock edge that ends the reset cycle, half a
+    // period after RAIL rises, and sets the level from which the cells float.
+    // The first mark comes one step before that edge, so the corner of its
+    // ramp lands on the edge and the solver reaches it in short steps. A long
+    // step that the solver rejects at the edge takes it back behind the
+    // sequencer's time, which the co-simulation cannot follow.
+    localparam real HALF_PERIOD_NS = 10.0;
+    localparam int  WORDLINE_STEPS = 5;
+
+    always @(posedge rail) if (ready) begin
+        #(HALF_PERIOD_NS - 2 * STEP_NS);
+        mark(WORDLINE_STEPS);
+    end
+
     // ---------------------------------------------------------------------------
     // Command sequence
     // ---------------------------------------------------------------------------
