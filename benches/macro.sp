@@ -19,7 +19,12 @@ VBENCH  vbench   0  {vdd}
 
 .model to_logic   adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
-.model sequencer  d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/mobilekey_macro_host.vvp"]
+* The co-simulation cannot step back. An output that falls inside a solver
+* step more than the output delay before its end makes d_cosim cut the step
+* back to it, and where the solver then rejects that point it lands behind
+* the sequencer's time. A delay longer than the 2 ns maximum step avoids the
+* cut, so every output of the sequencer reaches the macro 2.5 ns after its edge.
+.model sequencer  d_cosim simulation="ivlng" delay=2.5n sim_args=["$ROOT/build/cosim/mobilekey_macro_host.vvp"]
 
 * The 50 MHz clock is made inside the co-simulation, since only the sequencer
 * takes it

@@ -322,6 +322,15 @@ def score(events, waves):
     figures["reads_agreeing"] = reads_agreeing
     figures["evaluation_agreeing"] = evaluation_agreeing
 
+    # Share of ones over the evaluations, which a head start common to every
+    # cell pulls away from 50 %
+    ones = sum(bit_count(event[4]) for event in evaluations)
+    figures["ones_share_pct"] = 100.0 * ones / (COLUMNS * len(evaluations))
+    row1 = [event for event in evaluations if event[2] == 1]
+    if row1:
+        figures["ones_share_row1_pct"] = 100.0 * sum(bit_count(event[4]) for event in row1) \
+            / (COLUMNS * len(row1))
+
     # Every read of row 1 after its own evaluation, worst case
     if row1_diff is None:
         raise BenchError("no read of row 1 follows an evaluation of row 1")

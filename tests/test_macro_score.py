@@ -11,7 +11,7 @@ from mobilekey.macro_score import (ENERGY_PARTS, BenchError, cell_nodes, read_ev
 VVDD = 1.8
 ROW0 = 0x1234
 ROW1 = 0xBEEF
-ROW1_CHALLENGE = 0x5F
+ROW1_CHALLENGE = 0x6F
 SCHEDULE = [0x5F, 0x55, 0xAA, 0x66, 0x99, 0xFF, 0xF5, 0x96]
 PERIOD = 20e-9
 RELEASE = 100e-9
@@ -556,3 +556,11 @@ def test_wake_energy_ends_at_the_first_reset():
     first_eval = times_of(events_for(), "eval")[0]
     assert figures["energy_wake_pj"] == pytest.approx(
         1e-3 * (first_eval - 3 * PERIOD - RELEASE) * 1e12, rel=1e-3)
+
+
+def test_share_of_ones_counts_every_evaluation():
+    figures = score(events_for(), waves_for())
+    evaluations = [event for event in events_for() if event[0] == "eval"]
+    ones = sum(bin(event[4]).count("1") for event in evaluations)
+    assert figures["ones_share_pct"] == pytest.approx(100.0 * ones / (16 * len(evaluations)))
+    assert figures["ones_share_row1_pct"] == pytest.approx(100.0 * bin(ROW1).count("1") / 16)

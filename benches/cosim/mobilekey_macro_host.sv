@@ -84,17 +84,13 @@ module mobilekey_macro_host (
 
     always @(negedge dis) if (ready) mark(RELEASE_STEPS);
 
-    // The wordline falls on the clock edge that ends the reset cycle, half a
-    // period after RAIL rises, and sets the level from which the cells float.
-    // The first mark comes one step before that edge, so the corner of its
-    // ramp lands on the edge and the solver reaches it in short steps. A long
-    // step that the solver rejects at the edge takes it back behind the
-    // sequencer's time, which the co-simulation cannot follow.
+    // The wordline falls on the edge that ends the reset cycle, half a period
+    // after RAIL rises, and sets the level from which the cells float
     localparam real HALF_PERIOD_NS = 10.0;
-    localparam int  WORDLINE_STEPS = 5;
+    localparam int  WORDLINE_STEPS = 4;
 
     always @(posedge rail) if (ready) begin
-        #(HALF_PERIOD_NS - 2 * STEP_NS);
+        #(HALF_PERIOD_NS);
         mark(WORDLINE_STEPS);
     end
 
@@ -110,9 +106,11 @@ module mobilekey_macro_host (
         8'b1001_1001, 8'b1111_1111, 8'b1111_0101, 8'b1001_0110
     };
 
-    // Row 1 takes the costliest class as well, so that class is also
-    // evaluated once after a read and not only after a wake
-    localparam logic [7:0] ROW1_CHALLENGE = 8'b0101_1111;
+    // Row 1 takes the class of the wake as well, so that class is also
+    // evaluated once after a read and not only after a wake. Its pull-down
+    // branches are crossed (A1 and B0), which a cell drawn as an exact mirror
+    // image would not match.
+    localparam logic [7:0] ROW1_CHALLENGE = 8'b0110_1111;
 
     // PD is released this long after a rising edge (make wake-offsets)
 `ifndef RELEASE_OFFSET
