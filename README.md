@@ -536,7 +536,7 @@ was run and what came out, and doc/design_review.rst gives each finding with its
 | charging through the bitlines favours the pull-ups | D2 and D3, stats, tt, 16 seeds | pulldown_alike_pct 96.2 % (wordline high), 92.5 % (wordline low); listed miss |
 | floating row picks up the other rows' data | D9, resolve bench, 1.98 V and 85 C, other rows all holding one state on BL, then on BLB | at most 0.31 mV before the rail rises, 0.16 mV following the stored data |
 | block benches at the crossings of the ranges | X1, `make crossings`, 1 seed | every block works at every crossing except the precharge clamp level, 9.0 and 9.6 mV against its 8 mV sizing target at FF and SF, 1.62 V, 85 C (listed) |
-| 2-core CI | C2, the whole of `.ci/run` pinned to 2 cores, commit c07cbcb | SIGNOFF OPEN as S5, in 125.8 min against the plan's 120 min; listed |
+| 2-core CI | C2, the whole of `.ci/run` pinned to 2 cores, commit c07cbcb; C3, the same on commit 8d7e9c7 with an empty HOME | C2: SIGNOFF OPEN as S5, in 125.8 min against the plan's 120 min. C3: SIGNOFF PASS on both configurations in 82.2 min, 159.4 CPU min (157.3 user, 2.2 system) |
 | precharge driving into the discharge clamp (third review) | X2, drivers bench, DIS and PRE_B on one edge into 16 precharge stages, tt and four crossings | the precharge starts 0.09 to 0.17 ns after DIS is below 25 % |
 | gate-level controls (third review) | G1 and FL2, routed sequencer with SDF against the RTL, slow and fast Liberty | G1 found 0.5 ns pulses on LINE at the start of reset (failure note 24); after the fix no pulse on any control (FL2) |
 | release edges moved against RAIL (third review) | not run | on the pending list |
@@ -598,8 +598,11 @@ leave out the few seconds before and after.
 
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
 on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same
-time, one corner at a time (load average 5 to 8), so it is not a run on an idle machine. A run pinned to 2 cores is
-recorded in section 7 once it is made.
+time, one corner at a time (load average 5 to 8), so it is not a run on an idle machine. Run C3,
+the same design pinned to cores 0 and 1 with `taskset` while other work ran on the other six,
+took 82.2 minutes of wall time and 159.4 CPU minutes, within the 100 minutes that the CPU aim
+allows on 2 cores and the 120 minutes after which CI is cut. Both runs were made before the drawn
+wiring of the lumped rows and the tile's release bench were added, which the next CI run times.
 
 Before this revision a macro run took 12.3 minutes and 14,242 time points at tt (run B0), a stats
 run 5.8 minutes and the model bench 9.1, and the whole of `.ci/run` took 45.0 minutes on 8 cores
@@ -710,6 +713,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | DB5 | the disturb column with its edges and bitlines saved, made for the run and not kept | ss_cold, none |
 | S5 | stats, one row a run with fine points at the wordline fall and the release, `signoff sim signoff/mobilekey.toml stats --corner tt --samples 16` | tt, 16 |
 | MD4 | model bench on the rows of run S5, `signoff sim signoff/mobilekey.toml model --corner tt` | tt |
+| C3 | the whole of `.ci/run` on a clean clone of commit 8d7e9c7 with an empty HOME, pinned to 2 cores, timed: 82.2 min wall, 159.4 CPU min, SIGNOFF PASS on both configurations | as F3 |
 | F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one

@@ -332,3 +332,39 @@ bench needs 6.3 ns (run T2), so the drawn parasitics roughly double the time. No
 the design yet. A later wordline rise (one more cycle of release), less node wiring or a stronger
 regeneration would remove it, and until then tile_resolve stands on the pending list with its
 figure.
+
+## 34. Co-simulation that fell behind the sequencer
+
+Once the lumped rows carried their drawn wiring, every macro run failed with "time reversal in
+Icarus Shim VPI" at the wordline's fall, at mid-reset and at single marks (runs E2 to E5). d_cosim
+sends an output that falls inside a solver step straight on when it lies less than its output delay
+(1 ns by default) before the end of the step, and otherwise cuts the step back to it. Where the
+solver then rejected the cut point, it retreated behind the time to which the sequencer had already
+run, and the co-simulation cannot step back. Marks before the edges only moved the failure to
+other outputs. The output delay is now 2.5 ns, longer than the 2 ns maximum step, so no step is
+ever cut, and every sequencer output reaches the macro 2.5 ns after its clock edge (run E6).
+
+## 35. Energy on the wired array
+
+With the drawn wiring of the six lumped rows scaled from the extracted tile (run L3), the energy of a
+wake, evaluation and read at tt rose from 1.70 to 3.02 pJ per bit against the 2 pJ limit (run E6,
+two seeds), and the class with one pull-up and one pull-down branch per side now measures costliest
+(22.4 pJ against 21.0 pJ for the wake's class), which the class correction adds. The window's
+energy by part is given in the next table, with run E1 (the same sequence before the wiring) beside
+it. The array's share is VVDD's own wiring, about 2.6 pF that every wake charges, and the challenge
+lines each carry about 0.6 pF more.
+
+| Part | Run E1 (pJ) | Run E6 (pJ) |
+|---|---|---|
+| array (VVDD of the cells and its wiring) | 3.65 to 3.73 | 12.83 |
+| challenge lines | 4.14 | 9.82 to 9.83 |
+| bitlines (precharge) | 5.47 to 5.49 | 7.97 to 8.00 |
+| sense amplifiers | 5.99 to 6.10 | 6.13 to 6.18 |
+| row rails | 3.42 to 3.44 | 5.55 to 5.60 |
+| controls and wordlines | 2.56 to 2.59 | 2.75 to 2.76 |
+| header | 1.81 to 1.83 | 1.82 |
+| wake, from PD to the first reset | 10.33 to 10.34 | 22.36 to 22.37 |
+
+The next design step aims at the two largest parts: VVDD's wiring (the ground band beside the VVDD
+band in every cell row) and the challenge lines, which could switch only where a row needs them.
+Until then the energy row stands on the pending list with its figure.
