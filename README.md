@@ -244,8 +244,8 @@ next table.
 | model_offset | largest offset of the nominal cell over challenge classes and conditions, share of the mismatch spread of D | at most 10 % | tt | 0.00017 % | model, MD4 | met |
 | control_glitches | pulses under 2 ns on the analog controls of the routed sequencer with SDF | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
 | gate_agreement, gate_outputs | samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
-| release_offset | start difference at which the decision of an unmismatched cell turns, share of the 39.5 mV spread of D (section 5.6) | at most 5 % | tt, ss_cold, ff_hot | 43.9 % (ff_hot, 17.3 mV) | extracted tile, T1 | missed, pending |
-| tile_resolve | time from DIS falling to 80 % of VVDD across the nodes, from the balance point plus and minus 6, 1 and 0.1 mV (section 5.6) | at most 10 ns | tt, ss_cold, ff_hot | 12.21 ns (ss_cold) | extracted tile, T1 | missed, pending |
+| release_offset | start difference at which the decision of an unmismatched cell turns, share of the 39.5 mV spread of D (section 5.6) | at most 5 % | tt, ss_cold, ff_hot | 3.24 % (ff_hot, -1.28 mV) | extracted tile, T5 | met |
+| tile_resolve | time from DIS falling to 80 % of VVDD across the nodes, from the balance point plus and minus 6, 1 and 0.1 mV (section 5.6) | at most 10 ns | tt, ss_cold, ff_hot | 12.04 ns (ss_cold) | extracted tile, T5 | missed, pending |
 
 ### 5.2 Macro
 
@@ -400,11 +400,14 @@ stability or start-up bench applies.
 The tile bench (`benches/tile.sp`) runs one reset, release and read of row 0 of the extracted tile
 with no mismatch, as the sequencer times them, through the macro's header, control, precharge,
 challenge, wordline and rail drivers. Columns 0 and 1 carry their own column load, precharge stage
-and sense amplifier. The other 14 columns are lumped as in the disturb bench, so their gates and
-wiring load every control, row and challenge line, but their cells draw no current from VPU0. Row
-1 holds alternate states. A DC source in series with BLB at the tile's pin sets the start
-difference: while the wordline is high in reset QB follows the clamped bitline to that level above
-Q, and every later edge of BLB has the swing of BL. The time step is at most 20 ps throughout.
+and sense amplifier. The other 14 columns are lumped, so their gates and wiring load every control,
+row and challenge line, but their cells draw no current from VPU0. Their 28 bitlines form one node
+of 932 fF (33.3 fF each, the charge that BL0 takes from its precharge stage at tt over 1.8 V, run
+TQ1) with the lumped precharge, equalizer and discharge devices, so VVDD carries the macro's
+precharge load and no current through the discharge devices. Row 1 holds alternate states. A DC
+source in series with BLB at the tile's pin sets the start difference: while the wordline is high in
+reset QB follows the clamped bitline to that level above Q, and every later edge of BLB has the
+swing of BL. The time step is at most 20 ps throughout.
 
 The offset of a cell is the start difference at which its decision at the strobe turns, found by
 bisection within 25.6 mV until the bracket is under 0.02 mV. A positive offset means that the tile
@@ -417,29 +420,26 @@ its own way, and tile_resolve is the slowest time from DIS_D at half the supply 
 80 % of VVDD apart. A start that does not resolve within the run leaves its measure missing, and
 the run gives no value.
 
-The figures of the present drawing (run T1) and of the schematic tile in the same bench (run T2)
-are given in the next table.
+The figures of the present drawing (run T5) are given in the next table.
 
-| Corner | Tile | 0101_0101, cell 00 (mV) | cell 01 (mV) | 0110_0110, cell 00 (mV) | cell 01 (mV) | release_offset | tile_resolve |
-|---|---|---|---|---|---|---|---|
-| tt | extracted, T1 | 15.29 | 10.26 | 12.94 | 7.96 | 38.7 % | 1.82 ns |
-| ss_cold | extracted, T1 | 16.11 | 10.39 | 16.13 | 10.56 | 40.8 % | 12.21 ns |
-| ff_hot | extracted, T1 | 17.33 | 10.12 | 15.37 | 8.24 | 43.9 % | 1.14 ns |
-| tt | schematic, T2 | -0.01 | -0.01 | -0.11 | -0.11 | 0.27 % | 1.22 ns |
-| ss_cold | schematic, T2 | -0.01 | -0.01 | 1.57 | 1.57 | 3.97 % | 6.29 ns |
-| ff_hot | schematic, T2 | 0.01 | 0.01 | 1.23 | 1.23 | 3.12 % | 0.79 ns |
+| Corner | 0101_0101, cell 00 (mV) | cell 01 (mV) | 0110_0110, cell 00 (mV) | cell 01 (mV) | release_offset | tile_resolve |
+|---|---|---|---|---|---|---|
+| tt | -0.48 | -0.43 | -0.96 | -0.89 | 2.42 % | 1.90 ns |
+| ss_cold | -0.43 | -0.41 | -0.63 | -0.59 | 1.60 % | 12.04 ns |
+| ff_hot | -0.17 | -0.04 | -1.28 | -1.16 | 3.24 % | 1.21 ns |
 
-The drawn cell favours Q by 8 to 17 mV, far beyond the row's 2 mV, as the mobilekey design review
-describes in its section 29, and the mirrored cell 01 by 5 to 7 mV less than cell 00. At ss_cold a
-start 0.1 mV from balance takes about 12 ns, and 1 mV about 7.8 ns, so the wordline rises for the
-read before such a cell has decided (failure note 31). The schematic tile, without the drawn wiring
-on its nodes, takes 6.3 ns there. On the schematic the crossed challenge still leans 1.2 to 1.6 mV
-towards Q at ss_cold and ff_hot, within the limit. Its cause is not established, and one candidate
-is the unequal wiring of the challenge lines that the lumped columns carry from run L1 (163 fF on
-CPA1 against 149 fF on CPB0, and 156 fF on CNA1 against 140 fF on CNB0). Halving the step to 10 ps
-at tt (run T3) moved the offsets by 0.015 mV (cell 00) and 0.005 mV (cell 01) on 0101_0101, and its
-slowest resolve time by 0.002 ns (1.810 and 1.808 ns), inside the 0.05 mV and 0.05 ns that the step
-is held to.
+The drawn cells lean towards QB by at most 1.28 mV, and the mirrored cell 01 agrees with cell 00
+within 0.13 mV. In the same bench at tt the schematic tile balances at +0.3 mV and the drawn tile at
+-0.45 mV on 0101_0101, within the 0.2 mV bracket of those runs (run TX1). VVDD stays at 1.80 V
+through reset and droops 51 mV at tt when the bitlines precharge and the rail rises. The earlier
+figures of runs T1 to T4 were made with a discharge lump that shorted VVDD through reset and
+release, and they are superseded (failure note 34).
+
+At ss_cold a start 0.1 mV from balance takes 11.8 to 12.0 ns, 1 mV 7.2 ns and 6 mV 4.4 ns, so the
+wordline rises for the read before such a cell has decided (failure note 33). Halving the step to
+10 ps at tt on the drawing of run L1 (run T3) moved the offsets by 0.015 mV (cell 00) and 0.005 mV
+(cell 01) on 0101_0101, and its slowest resolve time by 0.002 ns (1.810 and 1.808 ns), inside the
+0.05 mV and 0.05 ns that the step is held to.
 
 ## 6. Layout
 
@@ -592,7 +592,7 @@ leave out the few seconds before and after.
 | leakage | | | 0.4 | 1 | 0.4 | default |
 | logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | default |
 | planted faults of the main configuration (macro model, logic, stats) | | | | 3 | 3.3 (wall) | as their benches |
-| tile (3 corners) | 404, 120 of them in the extracted tile | about 2,660 (T1) | 3.6 to 4.3, machine shared (T1) | 3 | not yet run in CI | 25 min |
+| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.1 to 4.5, machine shared (T5) | 3 | not yet run in CI | 25 min |
 | tile configuration's planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
 | total, `time bash .ci/run` | | | 25.8 wall | | 145.4 (143.3 user, 2.1 system) | |
 
@@ -677,6 +677,10 @@ says. Runs from B0 on were made on 2026-12-24.
 | T1 | tile bench on the drawing of run L1, `signoff sim signoff/mobilekey_tile.toml tile --corner CORNER` | tt, ss_cold, ff_hot |
 | T2 | as T1 on the schematic tile (`--schematic`) | tt, ss_cold, ff_hot |
 | T3 | as T1 with the step halved to 10 ps, in a copy of the deck under build/ that bisects 0101_0101 alone within 0.32 mV of T1's balance points | tt |
+| T4 | as T1 on the drawing of run L3, with the wiring of the lumped parts from run L3 | tt, ss_cold, ff_hot |
+| TX1 | copies of T4's deck that bisect one challenge to 0.2 mV: the tile turned in the bench, its wiring removed, the schematic tile, the column wiring removed, the challenge lines' lumps made equal, the discharge lump on VSS and the lumped bitlines; VVDD and the challenge lines saved at a start of -4.6 mV, and VVDD's lowest value with the lumped bitlines | tt |
+| TQ1 | charge that BL0 and BLB0 take from their precharge stage from 31.5 to 41.9 ns, in a copy of T4's deck with the discharge lump on VSS | tt |
+| T5 | tile bench with the lumped bitlines, `signoff sim signoff/mobilekey_tile.toml tile -j 2` | tt, ss_cold, ff_hot |
 | D10 | macro, DIS held through the first half of release | sf_cold and tt, 2 |
 | D11 | stats, as D10, both rows on one set of drivers | tt, 16 |
 | D12 | stats, macro and leakage, as D11 with the precharge interlocked with DIS | tt (leakage ff_hot), 16 and 2 |

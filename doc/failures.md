@@ -332,3 +332,23 @@ bench needs 6.3 ns (run T2), so the drawn parasitics roughly double the time. No
 the design yet. A later wordline rise (one more cycle of release), less node wiring or a stronger
 regeneration would remove it, and until then tile_resolve stands on the pending list with its
 figure.
+
+## 34. Release offset from a discharge lump across VVDD
+
+The redrawn mirror-symmetric tile still gave -5.1 to -12.6 mV on 0101_0101 in the tile bench (run
+T4), and the schematic tile in the same bench gave -4.65 mV at tt. Turned in the bench, with its
+bitlines and its A and B lines exchanged, the schematic tile gave the same -4.65 mV, so the bench
+was at fault, and without the wiring of the column loads it gave -0.1 mV (run TX1). The bench lumped the discharge devices of the 14 other columns as one 84 um NMOS
+with its drain on VVDD instead of on a bitline. While DIS was high this device shorted VVDD to VSS
+through the header, so VVDD sat at about 1.05 V in reset and 0.89 V at the end of the release
+half-cycle, and it stepped back to 1.8 V within 0.5 ns when DIS fell, just as the cells began to
+decide. The column wiring couples VVDD more to CPA0 (15.4 fF in six cells) than to CPB0 (6.0 fF),
+so this step lifted the gate of the enabled pull-up on side A about 14 mV more than on side B, and
+the cell leaned to QB. In the macro the discharge devices only clamp bitlines that are already low,
+and the lowest VVDD over settle, reset and release is 1.596 V (release_supply, run MV4).
+
+The 28 bitlines of the other columns are now one lumped node with their precharge, equalizer and
+discharge devices and 33.3 fF a bitline, so VVDD stays at 1.80 V through reset and droops 51 mV at
+tt when the bitlines precharge and the rail rises (run TX1). The schematic tile now gives +0.3 mV
+and the drawn tile -0.45 mV on 0101_0101 at tt, and release_offset is 1.6 to 3.2 % at the three
+corners (run T5). The disturb bench still lumps its other columns the old way.
