@@ -433,7 +433,8 @@ within 0.13 mV. In the same bench at tt the schematic tile balances at +0.3 mV a
 -0.45 mV on 0101_0101, within the 0.2 mV bracket of those runs (run TX1). VVDD stays at 1.80 V
 through reset and droops 51 mV at tt when the bitlines precharge and the rail rises. The earlier
 figures of runs T1 to T4 were made with a discharge lump that shorted VVDD through reset and
-release, and they are superseded (failure note 34).
+release, and they are superseded (failure note 34). With the tile's planted QB spur the same bench
+gives +5.4 to +5.9 mV at tt, and release_offset 15.0 % (run TF1).
 
 At ss_cold a start 0.1 mV from balance takes 11.8 to 12.0 ns, 1 mV 7.2 ns and 6 mV 4.4 ns, so the
 wordline rises for the read before such a cell has decided (failure note 33). Halving the step to
@@ -681,6 +682,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | TX1 | copies of T4's deck that bisect one challenge to 0.2 mV: the tile turned in the bench, its wiring removed, the schematic tile, the column wiring removed, the challenge lines' lumps made equal, the discharge lump on VSS and the lumped bitlines; VVDD and the challenge lines saved at a start of -4.6 mV, and VVDD's lowest value with the lumped bitlines | tt |
 | TQ1 | charge that BL0 and BLB0 take from their precharge stage from 31.5 to 41.9 ns, in a copy of T4's deck with the discharge lump on VSS | tt |
 | T5 | tile bench with the lumped bitlines, `signoff sim signoff/mobilekey_tile.toml tile -j 2` | tt, ss_cold, ff_hot |
+| TF1 | as T5 on a copy of the project with the planted QB spur applied and the tile redrawn | tt |
 | D10 | macro, DIS held through the first half of release | sf_cold and tt, 2 |
 | D11 | stats, as D10, both rows on one set of drivers | tt, 16 |
 | D12 | stats, macro and leakage, as D11 with the precharge interlocked with DIS | tt (leakage ff_hot), 16 and 2 |
