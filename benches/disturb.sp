@@ -154,10 +154,17 @@ RWRITE1  WRITE1_S WRITE1 200
 * Rest of the macro, lumped
 * ------------------------------------------------------------------------------
 
-* precharge stages of the 14 other columns, bitlines at VVDD
-XPRELUMP VVDD PRE_B_D VVDD VVDD sky130_fd_pr__pfet_01v8_hvt w=42    l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XDISLUMP VVDD DIS_D   0    0    sky130_fd_pr__nfet_01v8     w=84    l=0.15 ad=24.36 as=24.36 pd=168.6 ps=168.6
-XEQLUMP  VVDD RAIL_D  VVDD 0    sky130_fd_pr__nfet_01v8     w=14    l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* precharge stages and bitlines of the 14 other columns
+* Their 28 bitlines are one node, discharged with the rest in reset and
+* precharged from VVDD at the release, so VVDD carries the macro's load and
+* no path from VVDD to ground while DIS is high. Each bitline carries
+* 33.3 fF, the charge that BL0 of the tile bench takes from its precharge
+* stage at tt over 1.8 V (run TQ1).
+XPRELUMP BLREST PRE_B_D VVDD   VVDD sky130_fd_pr__pfet_01v8_hvt w=28    l=0.15 ad=8.12  as=8.12  pd=56.58 ps=56.58
+XPEQLUMP BLREST PRE_B_D BLREST VVDD sky130_fd_pr__pfet_01v8_hvt w=14    l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
+XDISLUMP BLREST DIS_D   0      0    sky130_fd_pr__nfet_01v8     w=84    l=0.15 ad=24.36 as=24.36 pd=168.6 ps=168.6
+XEQLUMP  BLREST RAIL_D  BLREST 0    sky130_fd_pr__nfet_01v8     w=14    l=0.15 ad=4.06  as=4.06  pd=28.58 ps=28.58
+CBLREST  BLREST 0  932f
 
 * access gates of the 14 other cells of each row, half of them on a low node
 XWLLOW0  0    WL0     0    0    sky130_fd_pr__nfet_01v8     w=5.88  l=0.15 ad=1.705 as=1.705 pd=12.34 ps=12.34
