@@ -584,3 +584,84 @@ ran no simulation of the project. Its seven findings are listed below with what 
        pull-down bit of the challenge, so 1111_1111 charges two more lines than 0101_1111, about
        2 x 0.15 pF x (1.8 V)^2 = 1 pJ, or 0.06 pJ per bit. It stands on the pending list.
      - Unit test of the score with a class missing. Pending ``review_wake_settle_class``.
+
+9. Findings of the third review on the drawn tile
+-------------------------------------------------
+
+The third review's findings on the drawn tile, on the cell that the statistics decide on and on
+the wiring of the lumped rows are listed below with what was done. The runs named are those of
+the README's run record. Where a row is still missed or a part is not built yet, the pending list
+says so with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - The drawn tile gave every cell the same head start, because side B was side A turned by
+       180 degrees while the wordline and bitlines were not: about 69 % ones in the macro.
+     - serious
+     - The cell is drawn mirror-symmetric about its vertical axis, every m2 line runs across the
+       whole cell, and Q and QB cross the axis between two VSS tracks. Every switching line now
+       couples alike to Q and QB within 6.3 aF, the enabled lines of a legal challenge within
+       1.7 aF, and VVDD and VSS within 6.5 and 13.8 aF (runs L2, L3).
+     - The tile's release_offset row at tt, ss_cold and ff_hot, 1.60 to 3.24 % of the spread
+       of D against 5 % (run T5), and the macro's share of ones (run MV6).
+   * - 55
+     - A release offset sampled before the bitline edge passes the fault it was written for.
+     - serious
+     - release_offset is found by bisecting a start difference between Q and QB until the
+       decision of the macro's whole release turns, on 0101_0101 and 0110_0110, cells 00 and
+       01. The planted fault is a QB spur in li under BLB on side B only.
+     - The planted fault gives release_offset 15.0 % at tt (run TF1) and fails the row in the
+       tile configuration's fault check.
+   * - 56
+     - An exact mirror of the cell cannot be drawn, and in 16 of the 25 challenges the enabled
+       branches sit at different positions on the two sides.
+     - moderate
+     - Branches 0 and 1 of each side are mirror images about the ground contact and the VPU
+       contact, and the challenge stubs run to the same track, so the positions differ only in
+       a via.
+     - The tile bench on 0110_0110 (run T5, -0.59 to -1.28 mV) and the macro's row 1 on the
+       crossed challenge 0110_1111 (run MV6).
+   * - 57
+     - The tile's row measured the replaced clamped evaluation against a 30 ns window.
+     - serious
+     - The tile bench runs the macro's release through the macro's own drivers, precharge stages
+       and sense amplifiers, with the other columns lumped as one precharged bitline node.
+     - tile_resolve at tt, ss_cold and ff_hot (run T5): 1.90, 12.04 and 1.21 ns against 10 ns.
+       The ss_cold figure is missed and listed (failure note 33).
+   * - 58
+     - tile_resolve from 0.1 mV is judged on the sign of the residual offset.
+     - serious
+     - Each start is taken from the balance point that the bisection found, plus and minus 6, 1
+       and 0.1 mV, on the magnitude of Q minus QB, and the slower side counts.
+     - tile_resolve (run T5).
+   * - 59
+     - The stats and model cells decide on half the drawn node capacitance.
+     - serious
+     - mobilekey_bitcell_wired carries the devices of the cell and the wiring of cell 00 of the
+       extracted tile (run L3), printed by ``layout/wire_estimates.py``. The model bench and the
+       full cells of column 15 use it, and a unit test holds its devices equal to the cell's.
+     - The model bench in CI. The stats bench on the wired cell and the convergence table are
+       listed as not done.
+   * - 60
+     - Flip rates and the re-evaluation miss are not converged in time, and windows that end when
+       the nodes are apart leave late decisions at the coarse step.
+     - serious
+     - Not done in full. The stats bench's windows are to run from the rail edge to the latest
+       sign change of Q minus QB over its seeds, found in a run fine throughout.
+     - Listed on the pending list.
+   * - 61
+     - The six lumped rows carry almost none of their wiring.
+     - serious
+     - The column load carries the drawn wiring of its six cells (mobilekey_column_wiring), the
+       array carries the same for column 15 and the wiring of each lumped row's VPU and
+       wordline (mobilekey_row_wiring), all scaled from run L3.
+     - The macro's energy row: 3.02 pJ per bit at tt against 2 (run E6), listed with its energy
+       by part (failure note 36). Function, wake, reevaluation and row_hold held (run MV6).
