@@ -129,6 +129,7 @@ XRAIL1    SEL1  RAIL_D VPU1  VDD VVDD 0  mobilekey_rail_driver
 
 XTILE    BL BLB BL1 BLB1 WL0 WL1 VPU0 VPU1 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_tile
 XLOAD    BL BLB CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0                    mobilekey_column_load
+XWIRE    BL BLB CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0                    mobilekey_column_wiring
 XPRE     BL  BLB  PRE_B_D DIS_D RAIL_D VVDD 0                                      mobilekey_precharge
 XPRE1    BL1 BLB1 PRE_B_D DIS_D RAIL_D VVDD 0                                      mobilekey_precharge
 XSENSE   BL  BLB  SAE_D ISO_D SENSE_Q VVDD VDD 0                                   mobilekey_sense_amp

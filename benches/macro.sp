@@ -107,8 +107,6 @@ XQ15 q15 0 0 vbench vbench qs15 sky130_fd_sc_hd__buf_1
 
 .control
 save v(vdd) v(xcore.vvdd) i(vdd) v(dis) v(sae) v(step)
-save i(v.xcore.vpartctl) i(v.xcore.vpartline) i(v.xcore.vpartwl) i(v.xcore.vpartraild) i(v.xcore.vpartsao)
-save i(v.xcore.vpartrail) i(v.xcore.vpartarray) i(v.xcore.vpartpre) i(v.xcore.vpartsa)
 save v(xcore.xsa0.sn) v(xcore.xsa0.rn) v(xcore.xsa1.sn) v(xcore.xsa1.rn) v(xcore.xsa2.sn) v(xcore.xsa2.rn) v(xcore.xsa3.sn) v(xcore.xsa3.rn)
 save v(xcore.xsa4.sn) v(xcore.xsa4.rn) v(xcore.xsa5.sn) v(xcore.xsa5.rn) v(xcore.xsa6.sn) v(xcore.xsa6.rn) v(xcore.xsa7.sn) v(xcore.xsa7.rn)
 save v(xcore.xsa8.sn) v(xcore.xsa8.rn) v(xcore.xsa9.sn) v(xcore.xsa9.rn) v(xcore.xsa10.sn) v(xcore.xsa10.rn) v(xcore.xsa11.sn) v(xcore.xsa11.rn)

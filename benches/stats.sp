@@ -103,28 +103,50 @@ XCTLRAIL  rail_in  rail       vdd 0  mobilekey_control_driver
 XRAIL   sel rail vpu vdd vvdd 0  mobilekey_rail_driver
 CWVPU   vpu 0  20f
 
+* Drawn wiring of the row's wordline and rail. The other wordline of the tile
+* is held low.
+XROWWIRE wl 0 vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_row_wiring
+
 * ------------------------------------------------------------------------------
 * Row
 * ------------------------------------------------------------------------------
 
 * Every cell is its own instance, so each draws its own mismatch. Columns 0 to 7
 * and 8 to 15 are scored as two independent 8-bit instances.
-XCELL0   bl0   blb0   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL1   bl1   blb1   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL2   bl2   blb2   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL3   bl3   blb3   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL4   bl4   blb4   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL5   bl5   blb5   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL6   bl6   blb6   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL7   bl7   blb7   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL8   bl8   blb8   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL9   bl9   blb9   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL10  bl10  blb10  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL11  bl11  blb11  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL12  bl12  blb12  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL13  bl13  blb13  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL14  bl14  blb14  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
-XCELL15  bl15  blb15  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell
+XCELL0   bl0   blb0   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL1   bl1   blb1   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL2   bl2   blb2   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL3   bl3   blb3   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL4   bl4   blb4   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL5   bl5   blb5   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL6   bl6   blb6   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL7   bl7   blb7   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL8   bl8   blb8   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL9   bl9   blb9   wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL10  bl10  blb10  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL11  bl11  blb11  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL12  bl12  blb12  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL13  bl13  blb13  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL14  bl14  blb14  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+XCELL15  bl15  blb15  wl vpu cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_bitcell_wired
+
+* drawn wiring of the six lumped cells of each column
+XWIRE0   bl0   blb0   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE1   bl1   blb1   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE2   bl2   blb2   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE3   bl3   blb3   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE4   bl4   blb4   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE5   bl5   blb5   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE6   bl6   blb6   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE7   bl7   blb7   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE8   bl8   blb8   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE9   bl9   blb9   cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE10  bl10  blb10  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE11  bl11  blb11  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE12  bl12  blb12  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE13  bl13  blb13  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE14  bl14  blb14  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
+XWIRE15  bl15  blb15  cpa0 cpa1 cpb0 cpb1 cna0 cna1 cnb0 cnb1 vvdd 0  mobilekey_column_wiring
 
 * column loads; the unselected tile row holds alternate states
 XLOAD0   bl0   blb0   vvdd 0  stats_column_load

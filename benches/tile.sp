@@ -28,6 +28,7 @@ Release offset and resolve time of the drawn tile in a macro column
 .include spice/mobilekey_wordline_driver.spice
 .include spice/mobilekey_rail_driver.spice
 .include spice/mobilekey_column_load.spice
+.include spice/mobilekey_column_wiring.spice
 .include spice/mobilekey_sense_amp.spice
 
 * challenge bits, 0101_0101 first, and the maximum time step
@@ -123,6 +124,8 @@ VSTART1  BLB1_T  BLB1  0
 
 XLOAD0   BL0  BLB0  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_column_load
 XLOAD1   BL1  BLB1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_column_load
+XWIRE0   BL0  BLB0  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_column_wiring
+XWIRE1   BL1  BLB1  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1 VVDD 0  mobilekey_column_wiring
 XPRE0    BL0  BLB0  PRE_B_D DIS_D RAIL_D VVDD 0                    mobilekey_precharge
 XPRE1    BL1  BLB1  PRE_B_D DIS_D RAIL_D VVDD 0                    mobilekey_precharge
 XSA0     BL0  BLB0  SAE_D ISO_D SQ0 VVDD VDD 0                     mobilekey_sense_amp

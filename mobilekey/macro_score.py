@@ -165,33 +165,6 @@ def supply_energy(waves, start, stop):
     return np.trapezoid(power, time[window])
 
 
-# Supply branches of mobilekey_core, grouped into the parts of the energy
-ENERGY_PARTS = {
-    "challenge_lines": ("vpartline",),
-    "rail": ("vpartraild", "vpartrail"),
-    "bitlines": ("vpartpre",),
-    "sense_amplifiers": ("vpartsao", "vpartsa"),
-    "controls": ("vpartctl", "vpartwl"),
-    "array": ("vpartarray",),
-}
-
-
-def part_energy(waves, start, stop, sources):
-    """Energy that VDD delivers through some supply branches, in joules."""
-    time = waves["time"]
-    window = (time >= start) & (time <= stop)
-    current = sum(waves[f"i(v.xcore.{source})"][window] for source in sources)
-    return np.trapezoid(waves["v(vdd)"][window] * current, time[window])
-
-
-def energy_parts(waves, start, stop):
-    """Energy by part in pJ; the header's share is what the branches leave."""
-    parts = {name: part_energy(waves, start, stop, sources) * 1e12
-             for name, sources in ENERGY_PARTS.items()}
-    parts["header"] = supply_energy(waves, start, stop) * 1e12 - sum(parts.values())
-    return parts
-
-
 def lowest_supply(waves, start, stop):
     time = waves["time"]
     span = (time >= start) & (time <= stop)
@@ -386,10 +359,7 @@ def score(events, waves):
     figures["energy_pj_per_bit"] = (energy + shortfall) / COLUMNS
     figures["energy_class_shortfall_pj"] = shortfall
 
-    # The same window by part, and its wake up to the first reset
-    stop = first_read[1] + CLOCK_PERIOD
-    for name, value in energy_parts(waves, releases[0], stop).items():
-        figures[f"energy_part_{name}_pj"] = value
+    # The wake alone, up to the first reset
     wake_end = evaluations[0][1] - EVALUATION_CYCLES * CLOCK_PERIOD
     figures["energy_wake_pj"] = supply_energy(waves, releases[0], wake_end) * 1e12
     if len(classes) != 4:

@@ -24,6 +24,8 @@ STATS_DECK = "benches/stats.sp"
 SENSE_INPUT = "stats_sense_input"
 COLUMN_LOAD = "stats_column_load"
 ROW_LOAD = "stats_row_load"
+COLUMN_WIRING = "mobilekey_column_wiring"
+ROW_WIRING = "mobilekey_row_wiring"
 RELEASE = "wordline"
 COLUMNS = 16
 
@@ -421,6 +423,7 @@ def row_cards(row, cells, ports):
     challenge = " ".join(f"{port.lower()}_{row}" for port in CHALLENGE_PORTS)
     lines = [*bench_buffers(row), f"XHEADER{row} vdd {vvdd} sleep 0 mobilekey_header",
              *row_drivers(row, vvdd), f"CWVPU{row} vpu{row} 0 20f",
+             f"X{row}ROWWIRE wl{row} 0 vpu{row} {challenge} {vvdd} 0 {ROW_WIRING}",
              f"X{row}ROWLOAD {challenge} {vvdd} 0 {ROW_LOAD}"]
     nets = {"WL": f"wl{row}", "VPU": f"vpu{row}", "VVDD": vvdd, "VSS": "0"}
     nets.update({port: f"{port.lower()}_{row}" for port in CHALLENGE_PORTS})
@@ -434,6 +437,7 @@ def row_cards(row, cells, ports):
         high, low = (bl, blb) if column % 2 == 0 else (blb, bl)
         lines += [f"X{row}CELL{column} {wiring} {subckt} {parameters}".rstrip(),
                   f"X{row}LOAD{column} {high} {low} {vvdd} 0 {COLUMN_LOAD}",
+                  f"X{row}WIRE{column} {bl} {blb} {challenge} {vvdd} 0 {COLUMN_WIRING}",
                   f"X{row}PRE{column} {bl} {blb} pre_b{row} dis{row} rail{row} {vvdd} 0 mobilekey_precharge",
                   f"X{row}SENSE{column} {bl} {blb} {vvdd} 0 {SENSE_INPUT}",
                   f"C{row}WBL{column} {bl} 0 5f",

@@ -30,7 +30,6 @@ XCELL4  BL15 BLB15 WL4  VPU4 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  
 XCELL5  BL15 BLB15 WL5  VPU5 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
 XCELL6  BL15 BLB15 WL6  VPU6 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
 XCELL7  BL15 BLB15 WL7  VPU7 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_bitcell_wired
-XWIRE15 BL15 BLB15 CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
 
 * ------------------------------------------------------------------------------
 * Columns 0 to 14, rows 2 to 7, lumped
@@ -68,6 +67,24 @@ XWLGATE7  VSS WL7 VSS VSS  sky130_fd_pr__nfet_01v8  w=12.6 l=0.15  ad=3.654 as=3
 * ------------------------------------------------------------------------------
 * Drawn wiring of rows 2 to 7
 * ------------------------------------------------------------------------------
+
+XWIRE0   BL0 BLB0     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE1   BL1 BLB1     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE2   BL2 BLB2     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE3   BL3 BLB3     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE4   BL4 BLB4     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE5   BL5 BLB5     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE6   BL6 BLB6     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE7   BL7 BLB7     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE8   BL8 BLB8     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE9   BL9 BLB9     CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE10  BL10 BLB10   CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE11  BL11 BLB11   CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE12  BL12 BLB12   CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE13  BL13 BLB13   CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE14  BL14 BLB14   CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+XWIRE15  BL15 BLB15   CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_column_wiring
+
 
 XROWWIRE2  WL2 WL3 VPU2  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring
 XROWWIRE3  WL3 WL2 VPU3  CPA0 CPA1 CPB0 CPB1 CNA0 CNA1 CNB0 CNB1  VVDD VSS  mobilekey_row_wiring

@@ -5,8 +5,7 @@
 import numpy as np
 import pytest
 
-from mobilekey.macro_score import (ENERGY_PARTS, BenchError, cell_nodes, read_events, score,
-                                   sense_nodes)
+from mobilekey.macro_score import BenchError, cell_nodes, read_events, score, sense_nodes
 
 VVDD = 1.8
 ROW0 = 0x1234
@@ -17,8 +16,6 @@ PERIOD = 20e-9
 RELEASE = 100e-9
 WAKE = 180e-9
 
-# Each of the nine supply branches carries a twentieth of the supply current
-BRANCH_SHARE = 20
 
 
 # ------------------------------------------------------------------------------
@@ -87,9 +84,6 @@ def waves_for(row0_by_time=None, row1_by_time=None, settled=0xFFFF, power_w=1e-3
     waves = {"time": time, "v(vdd)": np.full_like(time, 1.8),
              "i(vdd)": -power / 1.8,
              "v(xcore.vvdd)": np.full_like(time, VVDD)}
-    for sources in ENERGY_PARTS.values():
-        for source in sources:
-            waves[f"i(v.xcore.{source})"] = power / 1.8 / BRANCH_SHARE
     dis = np.full_like(time, 1.8)
     for event in events_for():
         if event[0] == "eval":
@@ -532,23 +526,6 @@ def test_cell_nodes_follow_the_extracted_tile():
                                                  "v(xcore.xarray.xtile3.xcell11_qb)")
     waves = {"v(xcore.xarray.xtile3.xcell11.q)": None}
     assert cell_nodes(7, row=1, waves=waves)[0] == "v(xcore.xarray.xtile3.xcell11.q)"
-
-
-def test_energy_parts_add_up_to_the_window():
-    figures = score(events_for(), waves_for())
-    parts = [value for name, value in figures.items() if name.startswith("energy_part_")]
-    assert len(parts) == 7
-    total = figures["energy_pj_per_bit"] * 16 - figures["energy_class_shortfall_pj"]
-    assert sum(parts) == pytest.approx(total, rel=1e-9)
-    assert figures["energy_part_header_pj"] == pytest.approx(total * 11 / 20, rel=1e-6)
-    assert figures["energy_part_rail_pj"] == pytest.approx(total * 2 / 20, rel=1e-6)
-
-
-def test_missing_branch_current_fails():
-    waves = waves_for()
-    del waves["i(v.xcore.vpartpre)"]
-    with pytest.raises(KeyError):
-        score(events_for(), waves)
 
 
 def test_wake_energy_ends_at_the_first_reset():

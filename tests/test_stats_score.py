@@ -359,7 +359,7 @@ def expand(subckts, words, totals):
 
 def test_row_cells_are_separate_instances():
     _, top = cards("benches/stats.sp")
-    cells = [words for words in top if words[-1] == "mobilekey_bitcell"]
+    cells = [words for words in top if words[-1] == "mobilekey_bitcell_wired"]
     assert sorted(words[0].lower() for words in cells) == sorted(f"xcell{c}" for c in range(16))
     assert len({(words[1], words[2]) for words in cells}) == 16
     assert not any("m=" in word.lower() or "mult=" in word.lower() for words in top for word in words)

@@ -62,7 +62,7 @@ and seeds, the source of the figure and the run that made it. The runs are liste
 | hd_challenge (stretch) | at least 30 % | 30.55 % | tt, 16 | schematic | S5 | met, gates nothing |
 | wake | at most 200 ns | 179.9 ns | ss_cold, 2 | extracted tile | MV4 | met |
 | leakage | at most 200 nA | 3.61 nA | ff_hot | schematic | S4 | met |
-| energy | at most 2 pJ per bit | 1.700 pJ (sequencer beside it: 15.30 pJ) | tt, 2 | extracted tile | MV5 (FL3) | met |
+| energy | at most 2 pJ per bit | 3.008 pJ with the drawn wiring of the lumped rows (sequencer beside it: 15.30 pJ) | tt, 2 | extracted tile and wired lumped rows | MV6 (FL3) | missed, pending |
 | model against transistors, cold flip rate (goal) | at most 3 points | 0.00 points (5.19 against 5.19 %) | tt | model and schematic | MD4, S5 | met |
 | model against transistors, hot flip rate (goal) | at most 3 points | 0.49 points (7.54 against 7.05 %) | tt | model and schematic | MD4, S5 | met |
 | residual_flip (stretch) | at most 1 % | 0.195 % | tt | model | MD4 | met, gates nothing |
@@ -234,7 +234,7 @@ next table.
 | Row | Figure | Limit | Corners, seeds | Value | Source, run | Status |
 |---|---|---|---|---|---|---|
 | reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.0076 mV | extracted tile, S4 | met |
-| reevaluation | bits that differ when the second wake's challenge (0101_0101) is evaluated again after a power-down from a powered state | 0 | all five, 2 | 0 at every corner | extracted tile, MV4 and MV5 | met |
+| reevaluation | bits that differ when the second wake's challenge (0101_0101) is evaluated again after a power-down from a powered state | 0 | all five, 2 | 0 at tt, ss_cold, sf_cold and fs_hot | extracted tile, MV6 | met on seeds 1 and 2; seeds 3 and 4 not run (pending) |
 | release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.596 V (ss_cold) | extracted tile, MV4 | met |
 | row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, MV4 and MV5 | met |
 | decision_step | largest time step from the fall of DIS to the strobe of the resolve cycle | at most 0.5 ns | all five, 2 | 0.426 ns | extracted tile, MV4 and MV5 | met |
@@ -284,25 +284,47 @@ in every run (failure note 28).
 
 The energy row is the energy drawn from VDD from the release of PD to the end of the capture cycle
 of the first read, divided by the 16 response bits, at tt. The wake evaluates 0101_1111, two
-pull-up and one pull-down branch per side, the class that measured costliest (run B0), and the
-first read is of row 0. The score also takes each evaluation from the start of its reset cycle to
-the end of its capture cycle, and where a class measured costlier than the wake's, it adds the
-difference, so the row stands on the costliest class at every corner and seed. The next table
-gives the costliest evaluation of each class and of a read at tt (two seeds).
+pull-up and one pull-down branch per side, the class that measured costliest before the lumped
+rows carried their wiring (run B0), and the first read is of row 0. The score also takes each
+evaluation from the start of its reset cycle to the end of its capture cycle, and where a class
+measured costlier than the wake's, it adds the difference, so the row stands on the costliest
+class at every corner and seed. With the drawn wiring of the six lumped rows (run MV6) the class
+with one branch of each kind measures costliest, by 1.13 to 1.16 pJ at tt, and that difference is
+added. The next table gives the costliest evaluation of each class and of a read at tt (two seeds).
 
-| Challenge class (pull-up, pull-down branches per side) | Run MV5 (pJ) | Run B0, before this revision (pJ) |
+| Challenge class (pull-up, pull-down branches per side) | Run MV6, wired array (pJ) | Run MV5, before the wiring (pJ) |
 |---|---|---|
-| 1, 1 | 13.35 to 13.40 | 13.01 to 13.05 |
-| 1, 2 | 11.92 to 11.95 | 12.90 to 12.95 |
-| 2, 1 (wake, 0101_1111) | 13.84 to 13.88 | 13.23 to 13.24 |
-| 2, 2 | 12.82 to 12.84 | 12.41 to 12.46 |
-| one read | 4.74 to 4.78 | 4.76 to 4.80 |
-| energy per bit, wake, evaluation and one read | 1.698 to 1.701 | 1.662 to 1.668 (on 1111_1111) |
+| 1, 1 | 22.39 to 22.40 | 13.35 to 13.40 |
+| 1, 2 | 16.75 | 11.92 to 11.95 |
+| 2, 1 (wake, 0101_1111) | 21.27 | 13.84 to 13.88 |
+| 2, 2 | 18.21 | 12.82 to 12.84 |
+| one read | 5.53 | 4.74 to 4.78 |
+| energy per bit, wake, evaluation and one read | 3.003 to 3.008 | 1.698 to 1.701 |
 
-No class measured costlier than the wake's in any run, so the correction was 0. The correction
-does not cover the settle cycle of the wake, whose cost also depends on the challenge (design
-review, finding 53), and that estimate stands on the pending list. At the fast corners the
-energy exceeds 2 pJ per bit, where the specification does not set the row.
+The energy row is therefore missed by half, and it stands on the pending list. For run MV6 the
+core's supply branches were split by zero-volt sources (commit 7414c6d), so the macro bench
+printed the window's energy by part. The next table gives them for seed 1 at tt. The sources were
+removed afterwards, because at the hot corners they held the solver to steps of about 0.1 ns
+through every strobe, and a macro run at ff_hot then outlasted its 20-minute time-out (failure
+note 37).
+
+| Part | Energy over the window (pJ) |
+|---|---|
+| array, VVDD of the cells and its wiring, charged at the wake | 12.82 |
+| challenge lines | 9.82 |
+| bitlines, precharge stages | 8.00 |
+| sense amplifiers | 6.18 |
+| row rails | 5.60 |
+| controls and wordlines | 2.76 |
+| header, its gate and the rest of VVDD | 1.82 |
+| class correction | 1.13 |
+| total, 16 bits | 48.13 |
+
+The wake alone, from the release of PD to the first reset, takes 22.37 pJ. Failure note 36 gives
+the same parts before the wiring (run E1) and the two largest that the next design step aims at.
+The correction does not cover the settle cycle of the wake, whose cost also depends on the
+challenge (design review, finding 53), and that estimate stands on the pending list. At the fast
+corners the energy is 3.8 pJ per bit (fs_hot), where the specification does not set the row.
 
 The sequencer is not part of the energy row, but its energy over the same window is printed beside
 it. The flow bench simulates the routed sequencer with SDF at the typical Liberty corner on the

@@ -388,3 +388,15 @@ lines each carry about 0.6 pF more.
 The next design step aims at the two largest parts: VVDD's wiring (the ground band beside the VVDD
 band in every cell row) and the challenge lines, which could switch only where a row needs them.
 Until then the energy row stands on the pending list with its figure.
+
+## 37. Supply branches that slowed the hot corners
+
+Zero-volt sources in the core's supply branches split the macro's energy by part (run MV6). At
+ff_hot both macro runs then outlasted the 20-minute time-out, alone as well as under load (runs MV6
+and MV7), and at fs_hot a run took 9,572 and 11,522 time points against about 8,500 at the other
+corners. A run to 200 ns at ff_hot took 595 points with the sources replaced by 1 mOhm resistors,
+against 839 with the sources kept and the wiring removed, and steps of about 0.1 ns ran through the
+whole of every strobe window. The cause is probably that the solver also checks the sources'
+branch currents, which the sense amplifiers' regeneration makes fast at the fast and hot corners;
+that was not shown in isolation. The sources were removed, and the split by part stands as
+measured in run MV6 at tt.
