@@ -646,10 +646,12 @@ says so with its figure.
      - The stats and model cells decide on half the drawn node capacitance.
      - serious
      - mobilekey_bitcell_wired carries the devices of the cell and the wiring of cell 00 of the
-       extracted tile (run L3), printed by ``layout/wire_estimates.py``. The model bench and the
-       full cells of column 15 use it, and a unit test holds its devices equal to the cell's.
-     - The model bench in CI. The stats bench on the wired cell and the convergence table are
-       listed as not done.
+       extracted tile (run L3), printed by ``layout/wire_estimates.py``. The stats and model
+       benches and the full cells of column 15 use it, the stats and model rows carry the
+       column and row wiring of the lumped parts, and a unit test holds its devices equal to
+       the cell's.
+     - The stats bench at tt, 16 seeds (run S6), and the model bench (run MD6). The convergence
+       table is listed as not done.
    * - 60
      - Flip rates and the re-evaluation miss are not converged in time, and windows that end when
        the nodes are apart leave late decisions at the coarse step.

@@ -742,6 +742,15 @@ says. Runs from B0 on were made on 2026-12-24.
 | S5 | stats, one row a run with fine points at the wordline fall and the release, `signoff sim signoff/mobilekey.toml stats --corner tt --samples 16` | tt, 16 |
 | MD4 | model bench on the rows of run S5, `signoff sim signoff/mobilekey.toml model --corner tt` | tt |
 | C3 | the whole of `.ci/run` on a clean clone of commit 8d7e9c7 with an empty HOME, pinned to 2 cores, timed: 82.2 min wall, 159.4 CPU min, SIGNOFF PASS on both configurations | as F3 |
+| E1 | macro with zero-volt supply branches in the core, before the wiring of the lumped rows, on the drawing of run L1 | tt, 2 |
+| E2 to E5 | macro with the wiring of the lumped rows on the drawing of run L3: runs that the co-simulation stopped with a time reversal (failure note 35) | tt, 2 |
+| E6 | as E2 with the sequencer's outputs delayed 2.5 ns | tt, 2 |
+| MV6 | macro of commit 7414c6d: wired lumped rows, drawing of run L3, row 1 on 0110_1111, supply branches in the core | all five, 2 (ff_hot cut by its time-out) |
+| MV7 | as MV6 at ff_hot alone | ff_hot, 2 (cut by the time-out) |
+| MV8 | macro without the supply branches (commit ebfdfbc) | ff_hot, 2 |
+| MD5 | model bench on mobilekey_bitcell_wired, `signoff sim signoff/mobilekey.toml model --corner tt` | tt |
+| S6 | stats on mobilekey_bitcell_wired with the column and row wiring, `signoff sim signoff/mobilekey.toml stats --corner tt --samples 16` | tt, 16 |
+| DB6 | disturb bench with the other bitlines lumped as one precharged node | fs_hot at -40 and 85 C, 4 |
 | F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one
