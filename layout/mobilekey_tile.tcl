@@ -38,7 +38,7 @@ set track       0.4
 
 set axis        [expr {$slot0 + 5 * $pitch}]
 set cell_w      [expr {2 * $axis}]
-set row_n       [expr {0.25 + 4 * $track + $pad_n}]
+set row_n       [expr {0.25 + 5 * $track + $pad_n}]
 
 # Q and QB cross the axis on two m1 tracks between two VSS tracks, so each
 # sees ground on one side and the other node on the other. The upper gap is
@@ -48,21 +48,28 @@ set cross_q     [expr {$shield_low + $track}]
 set cross_qb    [expr {$cross_q + $track}]
 set shield_high [expr {$cross_qb + $track}]
 set row_p       [expr {$shield_high + 0.465}]
-set cell_h      [expr {$row_p + $pad_p + 4 * $track + 0.25}]
+set cell_h      [expr {$row_p + $pad_p + 6 * $track + 0.25}]
 set centre_x    [expr {$slot0 + 2.5 * $pitch}]
 
 # m2 lines, each across the whole cell, so that a line couples to Q in one
-# half as it couples to QB in the other
+# half as it couples to QB in the other. A VSS track closes each group of
+# challenge lines against WL, VPU and the VVDD band, because a moving line
+# beside one challenge line alone would kick that line's gate and not its
+# mirror's.
 set line_cna0   [expr {$row_n - $pad_n}]
 set line_cnb0   [expr {$line_cna0 - $track}]
 set line_cna1   [expr {$line_cna0 - 2 * $track}]
 set line_cnb1   [expr {$line_cna0 - 3 * $track}]
-set line_wl     [expr {$line_cna0 - 4 * $track}]
-set line_cpa0   [expr {$row_p + $pad_p}]
+set shield_wl   [expr {$line_cna0 - 4 * $track}]
+set line_wl     [expr {$line_cna0 - 5 * $track}]
+set gate_cp     [expr {$row_p + $pad_p}]
+set shield_vvdd $gate_cp
+set line_cpa0   [expr {$gate_cp + $track}]
 set line_cpb0   [expr {$line_cpa0 + $track}]
 set line_cpa1   [expr {$line_cpa0 + 2 * $track}]
 set line_cpb1   [expr {$line_cpa0 + 3 * $track}]
-set line_vpu    [expr {$line_cpa0 + 4 * $track}]
+set shield_vpu  [expr {$line_cpa0 + 4 * $track}]
+set line_vpu    [expr {$line_cpa0 + 5 * $track}]
 
 # static bands, ground over the pull-down row and the crossing with both
 # its shields, VVDD over the pull-up row
@@ -75,8 +82,8 @@ set x_bl        [expr {$slot0 - 0.6}]
 # tile margins and straps
 set strap_step  0.4
 set strap_in    0.95
-set left_nets   {VSS VVDD CPA0 CPA1 CNA0 CNA1 VPU}
-set right_nets  {VSS VVDD CPB0 CPB1 CNB0 CNB1}
+set left_nets   {VSS VVDD CPA0 CPA1 CNA0 CNA1 SHIELD VPU}
+set right_nets  {VSS VVDD CPB0 CPB1 CNB0 CNB1 SHIELD}
 set margin_l    [expr {$strap_in + $strap_step * ([llength $left_nets] - 1) + 0.2}]
 set margin_r    [expr {$strap_in + $strap_step * ([llength $right_nets] - 1) + 0.2}]
 
@@ -248,8 +255,9 @@ li_path $centre_x $gate_n $centre_x $gate_p
 # ground and pull-up rail at the centre of their rows
 li_to_m1 $centre_x $row_n
 m1_to_m2 $centre_x $row_n
-li_path $centre_x $row_p $centre_x $line_vpu
-li_to_m1 $centre_x $line_vpu
+li_path $centre_x $row_p $centre_x $gate_cp
+li_to_m1 $centre_x $gate_cp
+m1_path $centre_x $gate_cp $centre_x $line_vpu
 m1_to_m2 $centre_x $line_vpu
 
 # Challenge stubs all run to the last track of their group, so that
@@ -259,8 +267,8 @@ set last_cp $line_cpb1
 foreach index {1 4} {
     li_to_m1 [slot $index] $line_cna0
     m1_path [slot $index] $line_cna0 [slot $index] $last_cn
-    li_to_m1 [slot $index] $line_cpa0
-    m1_path [slot $index] $line_cpa0 [slot $index] $last_cp
+    li_to_m1 [slot $index] $gate_cp
+    m1_path [slot $index] $gate_cp [slot $index] $last_cp
 }
 
 set twin 0
@@ -322,7 +330,8 @@ m1_to_m2 $axis $row_p
 
 # m2 lines and bands
 foreach line [list $line_wl $line_cna0 $line_cna1 $line_cnb0 $line_cnb1 \
-        $line_cpa0 $line_cpa1 $line_cpb0 $line_cpb1 $line_vpu] {
+        $line_cpa0 $line_cpa1 $line_cpb0 $line_cpb1 $line_vpu \
+        $shield_wl $shield_vvdd $shield_vpu] {
     m2_line $line 0 $cell_w
 }
 foreach band [list $band_vss $band_vvdd] {
@@ -363,7 +372,8 @@ proc row_lines {y} {
 }
 array set lines [list \
     VVDD [in_rows {*}$band_vvdd] \
-    VSS  [in_rows {*}$band_vss] \
+    VSS  [concat [in_rows {*}$band_vss] [row_lines $shield_wl] \
+        [row_lines $shield_vvdd] [row_lines $shield_vpu]] \
     VPU0 [lrange [row_lines $line_vpu] 0 1] \
     VPU1 [lrange [row_lines $line_vpu] 2 3] \
     WL0  [lrange [row_lines $line_wl] 0 1] \
@@ -422,6 +432,11 @@ foreach net {VSS VVDD CPA0 CPA1 CNA0 CNA1} {
 }
 foreach net {VSS VVDD CPB0 CPB1 CNB0 CNB1} {
     strap $strap_x($net,right) $net 0.07 [expr {$tile_h - 0.07}]
+}
+
+# A VSS strap keeps the VPU strap off CNA1, and its twin keeps the margins equal
+foreach side {left right} {
+    strap $strap_x(SHIELD,$side) VSS 0.07 [expr {$tile_h - 0.07}]
 }
 strap $strap_x(VPU,left) VPU0 0.07 [expr {$middle - 0.2}]
 strap $strap_x(VPU,left) VPU1 [expr {$middle + 0.2}] [expr {$tile_h - 0.07}]

@@ -473,7 +473,11 @@ two outer edges. In each half the pull-down row holds the access device and bran
 which are mirror images about the ground contact, and the pull-up row above holds a dummy and
 branches 0 and 1, mirror images about the VPU contact. Every m2 line (WL, VPU, VVDD, VSS and the
 eight challenge lines) runs across the whole cell, so a line couples to Q in one half as it
-couples to QB in the other. The challenge gate stubs all run to the last track of their group, so
+couples to QB in the other. Above the pull-up row, under the VVDD band, the tracks run VSS, CPA0,
+CPB0, CPA1, CPB1, VSS and VPU, and below the pull-down row, under the ground band, CNA0, CNB0,
+CNA1, CNB1, VSS and WL. The three VSS tracks keep VPU, WL and VVDD, which move while the cells
+decide, from coupling to one challenge line more than to its mirror line. They are tied to VSS at
+the tile's straps. The challenge gate stubs all run to the last track of their group, so
 branch positions 0 and 1 carry the same metal and differ only in the via. Q and QB cross the axis
 between the two rows on two m1 tracks of the same length, each from its own row ends to the other
 side's inverter gates. The pair lies between two VSS tracks and under the ground band, so each
@@ -486,52 +490,55 @@ nets that are their own mirror image touch the axis.
 The tile places the cell four times, mirrored in x and y, with both pull-up rows turned outward.
 A row of dummy pull-ups runs along the top and bottom edges and dummies close every device row. A
 VSS shield runs between the two columns and outside each BL, so BL and BLB see the same neighbours.
+A VSS strap stands between the VPU strap and the CNA1 strap, and its twin outside the CNB1 strap.
 `make layout` draws the tile into `build/layout/` and runs Magic's full rules and the kit's KLayout
 deck through signoff. `make extract` extracts capacitance, matches the schematic with Netgen and
 runs the KLayout deck on the GDS once more. The labels Q and QB name the cell nodes in the
-extraction (xcell00_q). The figures of the extraction (run L3) are given below. The mirrored cell
+extraction (xcell00_q). The figures of the extraction (run L4) are given below. The mirrored cell
 of run L2 was 30 % larger than the cell of run L1, whose side B was side A turned by 180 degrees,
 and its tile 21 % larger. The wider gap above the crossing in run L3 adds 0.05 um to the cell's
-height, 0.7 % to the area of the cell and 0.5 % to that of the tile.
+height, 0.7 % to the area of the cell and 0.5 % to that of the tile. The three VSS tracks and
+the two VSS straps of run L4 add 1.2 um to the cell's height, 17.7 % to the area of the cell and
+23.1 % to that of the tile.
 
 | Figure | Value |
 |---|---|
-| tile | 30.64 x 20.01 um, 613.1 um2 |
-| one cell | 11.57 x 6.795 um, 78.6 um2 |
-| wiring capacitance of the tile | 246.4 fF |
-| BL, BLB of each column | 4.299, 4.299 fF |
-| Q, QB of each cell | 3.906, 3.906 fF |
+| tile | 31.44 x 24.01 um, 754.9 um2 |
+| one cell | 11.57 x 7.995 um, 92.5 um2 |
+| wiring capacitance of the tile | 302.8 fF |
+| BL, BLB of each column | 5.013, 5.013 fF |
+| Q, QB of each cell | 3.909, 3.908 fF |
 | DRC (Magic and KLayout), LVS | clean, match |
 
 `python3 layout/couplings.py build/extracted/mobilekey_tile.spice` prints the wiring coupling of
 every line to Q and QB of each cell and the totals of the tile's lines. The next table gives cell
-00 (run L3, in aF). The other cells give the same figures within 0.3 aF. A challenge line keeps
+00 (run L4, in aF). The other cells give the same figures within 0.3 aF. A challenge line keeps
 about 5 to 6 aF more on the node of its own side, from its gate stub, and its mirror line the same
 on the other node. Every legal challenge enables as many branches on each side, so over the 25
-challenges the enabled pull-up lines leave -0.90 to 0.58 aF between Q and QB and the enabled
-pull-down lines -0.59 to 1.65 aF. In run L1 the wordline coupled 42.7 aF more to QB, BL and BLB
+challenges the enabled pull-up lines leave about -0.9 to 0.6 aF between Q and QB and the enabled
+pull-down lines about -0.6 to 1.7 aF. In run L1 the wordline coupled 42.7 aF more to QB, BL and BLB
 together 21.6 aF more to Q, and the enabled challenge lines up to 72 aF (pull-up) and 91 aF
 (pull-down) more to one node.
 
 | Line | Q | QB | Q - QB |
 |---|---:|---:|---:|
-| WL, own row | 10.4 | 10.5 | -0.0 |
-| WL, other row | 1.0 | 1.0 | 0.0 |
+| WL, own row | 10.1 | 10.1 | -0.0 |
+| WL, other row | 0.0 | 0.0 | 0.0 |
 | BL | 52.7 | 5.8 | 46.9 |
 | BLB | 5.8 | 52.7 | -46.9 |
-| VPU, own row | 66.7 | 66.6 | 0.1 |
+| VPU, own row | 66.3 | 66.3 | 0.1 |
 | VPU, other row | 0.0 | 0.0 | 0.0 |
-| CPA0 | 13.7 | 8.2 | 5.5 |
-| CPA1 | 11.8 | 7.2 | 4.6 |
-| CPB0 | 6.9 | 12.4 | -5.5 |
-| CPB1 | 6.7 | 11.6 | -4.9 |
-| CNA0 | 17.7 | 11.4 | 6.3 |
-| CNA1 | 13.9 | 8.6 | 5.4 |
-| CNB0 | 8.5 | 14.5 | -6.0 |
-| CNB1 | 8.4 | 13.1 | -4.7 |
-| VVDD | 372.0 | 378.5 | -6.5 |
-| VSS | 2315.9 | 2302.1 | 13.8 |
-| total of the node | 3906.2 | 3905.6 | 0.6 |
+| CPA0 | 12.3 | 6.9 | 5.5 |
+| CPA1 | 11.5 | 6.9 | 4.6 |
+| CPB0 | 6.4 | 11.9 | -5.5 |
+| CPB1 | 6.4 | 11.3 | -4.9 |
+| CNA0 | 17.6 | 11.3 | 6.3 |
+| CNA1 | 13.7 | 8.4 | 5.4 |
+| CNB0 | 8.4 | 14.3 | -6.0 |
+| CNB1 | 8.2 | 12.8 | -4.7 |
+| VVDD | 371.2 | 377.7 | -6.5 |
+| VSS | 2325.5 | 2311.5 | 14.0 |
+| total of the node | 3908.7 | 3907.9 | 0.8 |
 
 Note that BL and BLB switch together, and their sum couples equally to both nodes. VVDD is not
 static while the cells decide, because it droops through the header when VPU rises, so the static
@@ -540,7 +547,28 @@ nodes of about 7 fF each. The differences left on VVDD and VSS come from the row
 pull-down row (ground) lies nearer the Q track and the pull-up row (VVDD) nearer the QB track. In run L2, with a VVDD track above the crossing, VVDD coupled 650.1 aF more
 to QB and VSS 661.0 aF more to Q.
 
-![Drawn 2 x 2 tile, from the layout script, run L3](doc/tile_layout.png)
+The lines that move while the cells decide also reach the challenge gates through the challenge
+lines. The next table gives their coupling to each challenge line, summed over the tile, in run L3
+and in run L4 (in fF). VPU1, WL1, BL1 and BLB1 give the figures of VPU0, WL0, BL0 and BLB0.
+
+| Line | Run | CPA0 | CPB0 | CPA1 | CPB1 | CNA0 | CNB0 | CNA1 | CNB1 |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| VPU0 | L3 | 0.126 | 0.131 | 0.134 | 3.631 | 0.058 | 0.056 | 1.155 | 0.055 |
+| VPU0 | L4 | 0.324 | 0.322 | 0.322 | 0.326 | 0.058 | 0.057 | 0.057 | 0.057 |
+| WL0 | L3 | 0.025 | 0.025 | 0.025 | 0.025 | 0.329 | 0.323 | 0.162 | 3.648 |
+| WL0 | L4 | 0.025 | 0.025 | 0.025 | 0.025 | 0.324 | 0.318 | 0.154 | 0.157 |
+| VVDD | L3 | 10.260 | 4.004 | 1.549 | 1.565 | 0.329 | 0.323 | 0.311 | 0.294 |
+| VVDD | L4 | 4.494 | 4.485 | 1.584 | 1.595 | 0.362 | 0.356 | 0.344 | 0.344 |
+| BL0 | L3 | 0.147 | 0.063 | 0.063 | 0.064 | 0.070 | 0.058 | 0.057 | 0.056 |
+| BL0 | L4 | 0.165 | 0.063 | 0.063 | 0.063 | 0.070 | 0.058 | 0.057 | 0.056 |
+| BLB0 | L3 | 0.065 | 0.144 | 0.063 | 0.064 | 0.067 | 0.061 | 0.057 | 0.056 |
+| BLB0 | L4 | 0.063 | 0.165 | 0.063 | 0.063 | 0.067 | 0.061 | 0.057 | 0.056 |
+
+In run L4 VPU, WL and VVDD couple to each challenge line within 11 aF of its mirror line. BL
+couples 0.10 fF more to CPA0 and BLB as much more to CPB0, so the pair, which switches together,
+couples equally to both.
+
+![Drawn 2 x 2 tile, from the layout script, run L4](doc/tile_layout.png)
 
 ## 7. Review runs
 
@@ -700,6 +728,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | L1 | `signoff run signoff/mobilekey_tile.toml`, side B turned by 180 degrees | tt, ss_cold, ff_hot |
 | L2 | `signoff run signoff/mobilekey_tile.toml --only lock,pex,lvs,drc` and `make extract` on the mirrored cell, couplings by `layout/couplings.py` | none |
 | L3 | as L2 with the crossing between two VSS tracks, and the planted LVS fault by `--only faults` | none |
+| L4 | as L3 with VSS tracks between the challenge lines and VPU, WL and the VVDD band, and the planted faults by `--only faults` | none |
 | T1 | tile bench on the drawing of run L1, `signoff sim signoff/mobilekey_tile.toml tile --corner CORNER` | tt, ss_cold, ff_hot |
 | T2 | as T1 on the schematic tile (`--schematic`) | tt, ss_cold, ff_hot |
 | T3 | as T1 with the step halved to 10 ps, in a copy of the deck under build/ that bisects 0101_0101 alone within 0.32 mV of T1's balance points | tt |

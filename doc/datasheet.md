@@ -254,14 +254,14 @@ S4, schematic), of which the header leaks about 2 nA. The sequencer's leakage is
 
 ## 7. Area and layout
 
-The drawn core is the 2 x 2 tile, 30.64 x 20.01 um (613.1 um2), which places one cell four times
-mirrored in x and y with dummies at every edge. One cell is 11.57 x 6.795 um (78.6 um2), mirror
-symmetric about its vertical centre line, so the 128 cells take 10,063 um2. The tile is DRC clean
-in Magic and KLayout and matches its schematic in Netgen (run L3). The rest of the analog core is not drawn. The sequencer, routed by the stock
+The drawn core is the 2 x 2 tile, 31.44 x 24.01 um (754.9 um2), which places one cell four times
+mirrored in x and y with dummies at every edge. One cell is 11.57 x 7.995 um (92.5 um2), mirror
+symmetric about its vertical centre line, so the 128 cells take 11,840 um2. The tile is DRC clean
+in Magic and KLayout and matches its schematic in Netgen (run L4). The rest of the analog core is not drawn. The sequencer, routed by the stock
 OpenROAD flow on sky130_fd_sc_hd at 40 % utilization, has 1,148 cells in a core of
 24,605 um2 (run FL2).
 
-![Drawn 2 x 2 tile, from the layout script, run L3](tile_layout.png)
+![Drawn 2 x 2 tile, from the layout script, run L4](tile_layout.png)
 
 The routed sequencer is shown below, drawn by `make flow-plot` from the flow's GDS (run FL2,
 metals 1 to 5).
