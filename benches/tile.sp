@@ -177,20 +177,20 @@ XISON    0    ISO_D   0    0    sky130_fd_pr__nfet_01v8     w=5.88  l=0.15 ad=1.
 XISOP    VDD  ISO_D   VDD  VDD  sky130_fd_pr__pfet_01v8_hvt w=11.76 l=0.35 ad=3.410 as=3.410 pd=24.10 ps=24.10
 
 * Wiring of the 7 other tiles of rows 0 and 1, of the lumped cells of the
-* 14 other columns and of rows 2 to 7, from the extracted tile of run L3 as
+* 14 other columns and of rows 2 to 7, from the extracted tile of run L4 as
 * the array carries it, and the array's wire estimates, all to ground
-CWWL0    WL0   0  87f
-CWWL1    WL1   0  87f
-CWVPU0   VPU0  0  85f
-CWVPU1   VPU1  0  85f
-CWCPA0   CPA0  0  682f
-CWCPA1   CPA1  0  689f
-CWCPB0   CPB0  0  698f
-CWCPB1   CPB1  0  856f
-CWCNA0   CNA0  0  688f
-CWCNA1   CNA1  0  744f
-CWCNB0   CNB0  0  701f
-CWCNB1   CNB1  0  813f
+CWWL0    WL0   0  91f
+CWWL1    WL1   0  91f
+CWVPU0   VPU0  0  96f
+CWVPU1   VPU1  0  96f
+CWCPA0   CPA0  0  763f
+CWCPA1   CPA1  0  753f
+CWCPB0   CPB0  0  762f
+CWCPB1   CPB1  0  752f
+CWCNA0   CNA0  0  731f
+CWCNA1   CNA1  0  733f
+CWCNB0   CNB0  0  744f
+CWCNB1   CNB1  0  731f
 
 * ------------------------------------------------------------------------------
 * Held data

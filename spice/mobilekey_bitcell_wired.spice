@@ -35,24 +35,24 @@ XDNCB1  QB   CNB1  DNB1   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.121
 * Wiring
 * ------------------------------------------------------------------------------
 
-* Cell 00 of the extracted tile of run L3, as printed by
+* Cell 00 of the extracted tile of run L4, as printed by
 * layout/wire_estimates.py. Couplings to the nodes of the neighbouring cells
 * and stack couplings under 3 aF are folded into the capacitance to VSS.
 
 * Q and QB
 CWQBL        Q     BL    0.0527f
 CWQBLB       Q     BLB   0.0058f
-CWQCNA0      Q     CNA0  0.0177f
-CWQCNA1      Q     CNA1  0.0139f
-CWQCNB0      Q     CNB0  0.0085f
-CWQCNB1      Q     CNB1  0.0084f
-CWQCPA0      Q     CPA0  0.0137f
-CWQCPA1      Q     CPA1  0.0118f
-CWQCPB0      Q     CPB0  0.0069f
-CWQCPB1      Q     CPB1  0.0067f
-CWQVPU       Q     VPU   0.0667f
-CWQVVDD      Q     VVDD  0.3720f
-CWQWL        Q     WL    0.0104f
+CWQCNA0      Q     CNA0  0.0176f
+CWQCNA1      Q     CNA1  0.0137f
+CWQCNB0      Q     CNB0  0.0084f
+CWQCNB1      Q     CNB1  0.0082f
+CWQCPA0      Q     CPA0  0.0123f
+CWQCPA1      Q     CPA1  0.0115f
+CWQCPB0      Q     CPB0  0.0064f
+CWQCPB1      Q     CPB1  0.0064f
+CWQVPU       Q     VPU   0.0663f
+CWQVVDD      Q     VVDD  0.3712f
+CWQWL        Q     WL    0.0101f
 CWQDNA0      Q     DNA0  0.0330f
 CWQDNA1      Q     DNA1  0.0330f
 CWQDNB0      Q     DNB0  0.0081f
@@ -62,20 +62,20 @@ CWQUPA0      Q     UPA0  0.0313f
 CWQUPA1      Q     UPA1  0.0313f
 CWQUPB0      Q     UPB0  0.0078f
 CWQUPB1      Q     UPB1  0.0090f
-CWQVSS       Q     VSS   2.3267f
+CWQVSS       Q     VSS   2.3338f
 CWQBBL       QB    BL    0.0058f
 CWQBBLB      QB    BLB   0.0527f
-CWQBCNA0     QB    CNA0  0.0114f
-CWQBCNA1     QB    CNA1  0.0086f
-CWQBCNB0     QB    CNB0  0.0145f
-CWQBCNB1     QB    CNB1  0.0131f
-CWQBCPA0     QB    CPA0  0.0082f
-CWQBCPA1     QB    CPA1  0.0072f
-CWQBCPB0     QB    CPB0  0.0124f
-CWQBCPB1     QB    CPB1  0.0116f
-CWQBVPU      QB    VPU   0.0666f
-CWQBVVDD     QB    VVDD  0.3785f
-CWQBWL       QB    WL    0.0105f
+CWQBCNA0     QB    CNA0  0.0113f
+CWQBCNA1     QB    CNA1  0.0084f
+CWQBCNB0     QB    CNB0  0.0143f
+CWQBCNB1     QB    CNB1  0.0129f
+CWQBCPA0     QB    CPA0  0.0069f
+CWQBCPA1     QB    CPA1  0.0069f
+CWQBCPB0     QB    CPB0  0.0119f
+CWQBCPB1     QB    CPB1  0.0113f
+CWQBVPU      QB    VPU   0.0663f
+CWQBVVDD     QB    VVDD  0.3777f
+CWQBWL       QB    WL    0.0101f
 CWQBDNA0     QB    DNA0  0.0081f
 CWQBDNA1     QB    DNA1  0.0095f
 CWQBDNB0     QB    DNB0  0.0314f
@@ -84,43 +84,43 @@ CWQBUPA0     QB    UPA0  0.0078f
 CWQBUPA1     QB    UPA1  0.0104f
 CWQBUPB0     QB    UPB0  0.0327f
 CWQBUPB1     QB    UPB1  0.0327f
-CWQBVSS      QB    VSS   2.3210f
+CWQBVSS      QB    VSS   2.3279f
 
 * stack nodes
-CWUPA0CPA0   UPA0  CPA0  0.0105f
-CWUPA0VPU    UPA0  VPU   0.0307f
-CWUPA0VVDD   UPA0  VVDD  0.0600f
+CWUPA0CPA0   UPA0  CPA0  0.0096f
+CWUPA0VPU    UPA0  VPU   0.0305f
+CWUPA0VVDD   UPA0  VVDD  0.0604f
 CWUPA0DNA0   UPA0  DNA0  0.0101f
-CWUPA0VSS    UPA0  VSS   0.0434f
-CWUPA1CPA1   UPA1  CPA1  0.0093f
-CWUPA1VPU    UPA1  VPU   0.0307f
-CWUPA1VVDD   UPA1  VVDD  0.0600f
+CWUPA0VSS    UPA0  VSS   0.0447f
+CWUPA1CPA1   UPA1  CPA1  0.0089f
+CWUPA1VPU    UPA1  VPU   0.0305f
+CWUPA1VVDD   UPA1  VVDD  0.0604f
 CWUPA1DNA1   UPA1  DNA1  0.0101f
-CWUPA1VSS    UPA1  VSS   0.0432f
-CWUPB0CPB0   UPB0  CPB0  0.0096f
-CWUPB0VPU    UPB0  VPU   0.0307f
-CWUPB0VVDD   UPB0  VVDD  0.0600f
+CWUPA1VSS    UPA1  VSS   0.0448f
+CWUPB0CPB0   UPB0  CPB0  0.0093f
+CWUPB0VPU    UPB0  VPU   0.0305f
+CWUPB0VVDD   UPB0  VVDD  0.0604f
 CWUPB0DNB0   UPB0  DNB0  0.0101f
-CWUPB0VSS    UPB0  VSS   0.0439f
-CWUPB1CPB1   UPB1  CPB1  0.0089f
-CWUPB1VPU    UPB1  VPU   0.0307f
-CWUPB1VVDD   UPB1  VVDD  0.0600f
+CWUPB0VSS    UPB0  VSS   0.0448f
+CWUPB1CPB1   UPB1  CPB1  0.0087f
+CWUPB1VPU    UPB1  VPU   0.0305f
+CWUPB1VVDD   UPB1  VVDD  0.0604f
 CWUPB1DNB1   UPB1  DNB1  0.0101f
-CWUPB1VSS    UPB1  VSS   0.0443f
+CWUPB1VSS    UPB1  VSS   0.0448f
 CWDNA0CNA0   DNA0  CNA0  0.0117f
 CWDNA0VVDD   DNA0  VVDD  0.0032f
-CWDNA0VSS    DNA0  VSS   0.1379f
+CWDNA0VSS    DNA0  VSS   0.1387f
 CWDNA1CNA0   DNA1  CNA0  0.0032f
-CWDNA1CNA1   DNA1  CNA1  0.0100f
+CWDNA1CNA1   DNA1  CNA1  0.0099f
 CWDNA1VVDD   DNA1  VVDD  0.0032f
-CWDNA1VSS    DNA1  VSS   0.1372f
+CWDNA1VSS    DNA1  VSS   0.1381f
 CWDNB0CNA0   DNB0  CNA0  0.0032f
-CWDNB0CNB0   DNB0  CNB0  0.0103f
+CWDNB0CNB0   DNB0  CNB0  0.0102f
 CWDNB0VVDD   DNB0  VVDD  0.0032f
-CWDNB0VSS    DNB0  VSS   0.1364f
+CWDNB0VSS    DNB0  VSS   0.1374f
 CWDNB1CNA0   DNB1  CNA0  0.0032f
-CWDNB1CNB1   DNB1  CNB1  0.0097f
+CWDNB1CNB1   DNB1  CNB1  0.0096f
 CWDNB1VVDD   DNB1  VVDD  0.0032f
-CWDNB1VSS    DNB1  VSS   0.1374f
+CWDNB1VSS    DNB1  VSS   0.1384f
 
 .ends mobilekey_bitcell_wired

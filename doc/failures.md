@@ -400,3 +400,17 @@ whole of every strobe window. The cause is probably that the solver also checks 
 branch currents, which the sense amplifiers' regeneration makes fast at the fast and hot corners;
 that was not shown in isolation. The sources were removed, and the split by part stands as
 measured in run MV6 at tt.
+
+## 38. Row lines beside one side's challenge line
+
+Once the model's row carried the drawn wiring of its rail and wordline, the nominal cell of the
+model bench showed an offset of 48.5 % of the spread of the decision variable (run MD6, drawing of
+run L3), against 0.95 % without that wiring (run MD5). In the cell the m2 tracks ran CPA0, CPB0,
+CPA1, CPB1, VPU above the pull-up row and CNA0, CNB0, CNA1, CNB1, WL below the pull-down row, so VPU
+coupled 3.63 fF a tile to CPB1 and WL 3.65 fF to CNB1 and almost nothing to their A partners, and
+CPA0 lay beside the VVDD band (10.3 fF against 4.0 fF for CPB0). VPU rises while the cells decide,
+WL falls when they start to float and VVDD droops in both, so each kicked one side's challenge gate.
+The tile bench could not see the first two, because its challenges enable neither B1 branch. VSS
+shield tracks now run between the VVDD band and CPA0, between CPB1 and VPU and between CNB1 and WL,
+and every moving line couples to each A line and its B partner within 0.011 fF a tile (run L4). The
+cell grew by 17.7 %.
