@@ -244,8 +244,8 @@ next table.
 | model_offset | largest offset of the nominal cell over challenge classes and conditions, share of the mismatch spread of D | at most 10 % | tt | 0.00017 % | model, MD4 | met |
 | control_glitches | pulses under 2 ns on the analog controls of the routed sequencer with SDF | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
 | gate_agreement, gate_outputs | samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
-| release_offset | start difference at which the decision of an unmismatched cell turns, share of the 39.5 mV spread of D (section 5.6) | at most 5 % | tt, ss_cold, ff_hot | 3.24 % (ff_hot, -1.28 mV) | extracted tile, T5 | met |
-| tile_resolve | time from DIS falling to 80 % of VVDD across the nodes, from the balance point plus and minus 6, 1 and 0.1 mV (section 5.6) | at most 10 ns | tt, ss_cold, ff_hot | 12.04 ns (ss_cold) | extracted tile, T5 | missed, pending |
+| release_offset | start difference at which the decision of an unmismatched cell turns, share of the 39.5 mV spread of D (section 5.6) | at most 5 % | tt, ss_cold, ff_hot | 3.37 % (ff_hot, -1.33 mV) | extracted tile, T7 | met |
+| tile_resolve | time from DIS falling to 80 % of VVDD across the nodes, from the balance point plus and minus 6, 1 and 0.1 mV (section 5.6) | at most 10 ns | tt, ss_cold, ff_hot | 12.02 ns (ss_cold) | extracted tile, T7 | missed, pending |
 
 ### 5.2 Macro
 
@@ -442,23 +442,24 @@ its own way, and tile_resolve is the slowest time from DIS_D at half the supply 
 80 % of VVDD apart. A start that does not resolve within the run leaves its measure missing, and
 the run gives no value.
 
-The figures of the present drawing (run T5) are given in the next table.
+The figures of the present drawing (run T7, the shielded cell of run L4) are given in the next
+table, beside release_offset and tile_resolve of the drawing of run L3 (run T5).
 
-| Corner | 0101_0101, cell 00 (mV) | cell 01 (mV) | 0110_0110, cell 00 (mV) | cell 01 (mV) | release_offset | tile_resolve |
-|---|---|---|---|---|---|---|
-| tt | -0.48 | -0.43 | -0.96 | -0.89 | 2.42 % | 1.90 ns |
-| ss_cold | -0.43 | -0.41 | -0.63 | -0.59 | 1.60 % | 12.04 ns |
-| ff_hot | -0.17 | -0.04 | -1.28 | -1.16 | 3.24 % | 1.21 ns |
+| Corner | 0101_0101, cell 00 (mV) | cell 01 (mV) | 0110_0110, cell 00 (mV) | cell 01 (mV) | release_offset | tile_resolve | T5: release_offset, tile_resolve |
+|---|---|---|---|---|---|---|---|
+| tt | -0.73 | -0.68 | -1.02 | -0.97 | 2.58 % | 1.93 ns | 2.42 %, 1.90 ns |
+| ss_cold | -0.52 | -0.49 | -0.72 | -0.68 | 1.82 % | 12.02 ns | 1.60 %, 12.04 ns |
+| ff_hot | -0.89 | -0.78 | -1.33 | -1.22 | 3.37 % | 1.23 ns | 3.24 %, 1.21 ns |
 
-The drawn cells lean towards QB by at most 1.28 mV, and the mirrored cell 01 agrees with cell 00
-within 0.13 mV. In the same bench at tt the schematic tile balances at +0.3 mV and the drawn tile at
+The drawn cells lean towards QB by at most 1.33 mV, and the mirrored cell 01 agrees with cell 00
+within 0.12 mV. In the same bench at tt the schematic tile balances at +0.3 mV and the drawn tile at
 -0.45 mV on 0101_0101, within the 0.2 mV bracket of those runs (run TX1). VVDD stays at 1.80 V
 through reset and droops 51 mV at tt when the bitlines precharge and the rail rises. The earlier
 figures of runs T1 to T4 were made with a discharge lump that shorted VVDD through reset and
 release, and they are superseded (failure note 34). With the tile's planted QB spur the same bench
 gives +5.4 to +5.9 mV at tt, and release_offset 15.0 % (run TF1).
 
-At ss_cold a start 0.1 mV from balance takes 11.8 to 12.0 ns, 1 mV 7.2 ns and 6 mV 4.4 ns, so the
+At ss_cold a start 0.1 mV from balance takes 11.8 to 12.0 ns, 1 mV 7.2 ns and 6 mV 4.4 ns (run T5), so the
 wordline rises for the read before such a cell has decided (failure note 33). Halving the step to
 10 ps at tt on the drawing of run L1 (run T3) moved the offsets by 0.015 mV (cell 00) and 0.005 mV
 (cell 01) on 0101_0101, and its slowest resolve time by 0.002 ns (1.810 and 1.808 ns), inside the
@@ -780,6 +781,10 @@ says. Runs from B0 on were made on 2026-12-24.
 | MD5 | model bench on mobilekey_bitcell_wired, `signoff sim signoff/mobilekey.toml model --corner tt` | tt |
 | S6 | stats on mobilekey_bitcell_wired with the column and row wiring, `signoff sim signoff/mobilekey.toml stats --corner tt --samples 16` | tt, 16 |
 | DB6 | disturb bench with the other bitlines lumped as one precharged node | fs_hot at -40 and 85 C, 4 |
+| T7 | tile bench on the drawing of run L4 with the lumped wiring of run L4, `signoff sim signoff/mobilekey_tile.toml tile` | tt, ss_cold, ff_hot |
+| MD6 | model bench with the row and column wiring of run L3 in its rows | tt |
+| MD7 | as MD6 with the wiring of run L4 | tt |
+| MV9 | macro on the drawing and wiring of run L4 | tt, 2 |
 | F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one
