@@ -609,9 +609,11 @@ says so with its figure.
      - The cell is drawn mirror-symmetric about its vertical axis, every m2 line runs across the
        whole cell, and Q and QB cross the axis between two VSS tracks. Every switching line now
        couples alike to Q and QB within 6.3 aF, the enabled lines of a legal challenge within
-       1.7 aF, and VVDD and VSS within 6.5 and 13.8 aF (runs L2, L3).
-     - The tile's release_offset row at tt, ss_cold and ff_hot, 1.60 to 3.24 % of the spread
-       of D against 5 % (run T5), and the macro's share of ones (run MV6).
+       1.7 aF, and VVDD and VSS within 6.5 and 13.8 aF (runs L2, L3). VSS shields between the
+       challenge lines and VPU, WL and the VVDD band make every moving line couple alike to each
+       A line and its B partner within 0.011 fF a tile (run L4, failure note 38).
+     - The tile's release_offset row at tt, ss_cold and ff_hot, 1.82 to 3.37 % of the spread
+       of D against 5 % (run T7), and the macro's share of ones (runs MV6, MV8 and MV9).
    * - 55
      - A release offset sampled before the bitline edge passes the fault it was written for.
      - serious
@@ -627,21 +629,21 @@ says so with its figure.
      - Branches 0 and 1 of each side are mirror images about the ground contact and the VPU
        contact, and the challenge stubs run to the same track, so the positions differ only in
        a via.
-     - The tile bench on 0110_0110 (run T5, -0.59 to -1.28 mV) and the macro's row 1 on the
-       crossed challenge 0110_1111 (run MV6).
+     - The tile bench on 0110_0110 (run T7, -0.68 to -1.33 mV) and the macro's row 1 on the
+       crossed challenge 0110_1111 (runs MV6, MV8 and MV9).
    * - 57
      - The tile's row measured the replaced clamped evaluation against a 30 ns window.
      - serious
      - The tile bench runs the macro's release through the macro's own drivers, precharge stages
        and sense amplifiers, with the other columns lumped as one precharged bitline node.
-     - tile_resolve at tt, ss_cold and ff_hot (run T5): 1.90, 12.04 and 1.21 ns against 10 ns.
+     - tile_resolve at tt, ss_cold and ff_hot (run T7): 1.93, 12.02 and 1.23 ns against 10 ns.
        The ss_cold figure is missed and listed (failure note 33).
    * - 58
      - tile_resolve from 0.1 mV is judged on the sign of the residual offset.
      - serious
      - Each start is taken from the balance point that the bisection found, plus and minus 6, 1
        and 0.1 mV, on the magnitude of Q minus QB, and the slower side counts.
-     - tile_resolve (run T5).
+     - tile_resolve (runs T5 and T7).
    * - 59
      - The stats and model cells decide on half the drawn node capacitance.
      - serious
@@ -650,8 +652,9 @@ says so with its figure.
        benches and the full cells of column 15 use it, the stats and model rows carry the
        column and row wiring of the lumped parts, and a unit test holds its devices equal to
        the cell's.
-     - The stats bench at tt, 16 seeds (run S6), and the model bench (run MD6). The convergence
-       table is listed as not done.
+     - The stats bench at tt, 16 seeds (run S6 on the wiring of run L3, and the CI run F4), and
+       the model bench (run MD7, nominal offset 0.83 %). The convergence table is listed as not
+       done.
    * - 60
      - Flip rates and the re-evaluation miss are not converged in time, and windows that end when
        the nodes are apart leave late decisions at the coarse step.
@@ -665,5 +668,6 @@ says so with its figure.
      - The column load carries the drawn wiring of its six cells (mobilekey_column_wiring), the
        array carries the same for column 15 and the wiring of each lumped row's VPU and
        wordline (mobilekey_row_wiring), all scaled from run L3.
-     - The macro's energy row: 3.02 pJ per bit at tt against 2 (run E6), listed with its energy
-       by part (failure note 36). Function, wake, reevaluation and row_hold held (run MV6).
+     - The macro's energy row: 3.01 pJ per bit at tt against 2 on the wiring of run L3 (runs E6
+       and MV6), listed with its energy by part (failure note 36). Function, wake, reevaluation
+       and row_hold held at every corner (runs MV6 and MV8).

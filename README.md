@@ -62,7 +62,7 @@ and seeds, the source of the figure and the run that made it. The runs are liste
 | hd_challenge (stretch) | at least 30 % | 30.55 % | tt, 16 | schematic | S5 | met, gates nothing |
 | wake | at most 200 ns | 179.9 ns | ss_cold, 2 | extracted tile | MV4 | met |
 | leakage | at most 200 nA | 3.61 nA | ff_hot | schematic | S4 | met |
-| energy | at most 2 pJ per bit | 3.008 pJ with the drawn wiring of the lumped rows (sequencer beside it: 15.30 pJ) | tt, 2 | extracted tile and wired lumped rows | MV6 (FL3) | missed, pending |
+| energy | at most 2 pJ per bit | 3.217 pJ with the drawn wiring of the lumped rows (sequencer beside it: 15.30 pJ) | tt, 2 | extracted tile and wired lumped rows | MV9 (FL3) | missed, pending |
 | model against transistors, cold flip rate (goal) | at most 3 points | 0.00 points (5.19 against 5.19 %) | tt | model and schematic | MD4, S5 | met |
 | model against transistors, hot flip rate (goal) | at most 3 points | 0.49 points (7.54 against 7.05 %) | tt | model and schematic | MD4, S5 | met |
 | residual_flip (stretch) | at most 1 % | 0.195 % | tt | model | MD4 | met, gates nothing |
@@ -284,22 +284,22 @@ in every run (failure note 28).
 
 The energy row is the energy drawn from VDD from the release of PD to the end of the capture cycle
 of the first read, divided by the 16 response bits, at tt. The wake evaluates 0101_1111, two
-pull-up and one pull-down branch per side, the class that measured costliest before the lumped
-rows carried their wiring (run B0), and the first read is of row 0. The score also takes each
-evaluation from the start of its reset cycle to the end of its capture cycle, and where a class
-measured costlier than the wake's, it adds the difference, so the row stands on the costliest
-class at every corner and seed. With the drawn wiring of the six lumped rows (run MV6) the class
-with one branch of each kind measures costliest, by 1.13 to 1.16 pJ at tt, and that difference is
-added. The next table gives the costliest evaluation of each class and of a read at tt (two seeds).
+pull-up and one pull-down branch per side, the class that measured costliest (runs B0 and MV9),
+and the first read is of row 0. The score also takes each evaluation from the start of its reset
+cycle to the end of its capture cycle, and where a class measured costlier than the wake's, it
+adds the difference, so the row stands on the costliest class at every corner and seed. On the
+wiring of run L3 the class with one branch of each kind measured costlier by 1.13 to 1.16 pJ at tt
+(run MV6), and on the shielded cell of run L4 the wake's class is the costliest again (run MV9).
+The next table gives the costliest evaluation of each class and of a read at tt (two seeds).
 
-| Challenge class (pull-up, pull-down branches per side) | Run MV6, wired array (pJ) | Run MV5, before the wiring (pJ) |
-|---|---|---|
-| 1, 1 | 22.39 to 22.40 | 13.35 to 13.40 |
-| 1, 2 | 16.75 | 11.92 to 11.95 |
-| 2, 1 (wake, 0101_1111) | 21.27 | 13.84 to 13.88 |
-| 2, 2 | 18.21 | 12.82 to 12.84 |
-| one read | 5.53 | 4.74 to 4.78 |
-| energy per bit, wake, evaluation and one read | 3.003 to 3.008 | 1.698 to 1.701 |
+| Challenge class (pull-up, pull-down branches per side) | Run MV9, wiring of run L4 (pJ) | Run MV6, wiring of run L3 (pJ) | Run MV5, before the wiring (pJ) |
+|---|---|---|---|
+| 1, 1 | 23.12 to 23.14 | 22.39 to 22.40 | 13.35 to 13.40 |
+| 1, 2 | 18.56 to 18.57 | 16.75 | 11.92 to 11.95 |
+| 2, 1 (wake, 0101_1111) | 23.22 to 23.28 | 21.27 | 13.84 to 13.88 |
+| 2, 2 | 19.63 to 19.65 | 18.21 | 12.82 to 12.84 |
+| one read | 5.67 to 5.68 | 5.53 | 4.74 to 4.78 |
+| energy per bit, wake, evaluation and one read | 3.212 to 3.217 | 3.003 to 3.008 | 1.698 to 1.701 |
 
 The energy row is therefore missed by half, and it stands on the pending list. For run MV6 the
 core's supply branches were split by zero-volt sources (commit 7414c6d), so the macro bench
@@ -320,7 +320,7 @@ note 37).
 | class correction | 1.13 |
 | total, 16 bits | 48.13 |
 
-The wake alone, from the release of PD to the first reset, takes 22.37 pJ. Failure note 36 gives
+The wake alone, from the release of PD to the first reset, takes 22.37 pJ (run MV6) and 24.91 to 24.96 pJ on the wiring of run L4 (run MV9). Failure note 36 gives
 the same parts before the wiring (run E1) and the two largest that the next design step aims at.
 The correction does not cover the settle cycle of the wake, whose cost also depends on the
 challenge (design review, finding 53), and that estimate stands on the pending list. At the fast

@@ -225,11 +225,13 @@ challenges on average. Challenges that differ only in their pull-down bits give 
 ## 6. Energy and leakage
 
 The energy of the macro, taken from VDD at tt and 50 MHz, is given below. The sequencer is not
-included in these figures.
+included in these figures. With the wiring of the lumped rows the macro misses the energy limit,
+and note 36 of "mobilekey design failures" gives the energy by part.
 
 | Operation | Energy | Source, run |
 |---|---|---|
-| wake, evaluation of 1111_1111 and one read, to the end of the read's capture | 26.7 pJ, 1.668 pJ per bit | extracted tile, S4 |
+| wake, evaluation of 0101_1111 and one read, to the end of the read's capture, with the drawn wiring of every row | 51.5 pJ, 3.217 pJ per bit, against the specification's 2 pJ | extracted tile and wired lumped rows, MV9 |
+| the same before the lumped rows carried their wiring | 27.2 pJ, 1.701 pJ per bit | extracted tile, MV5 |
 | one evaluation of both stats rows, 1 pull-up and 1 pull-down branch per side | 9.42 pJ | schematic, M2 |
 | one evaluation of both stats rows, 2 pull-up and 1 pull-down branches per side | 10.17 pJ | schematic, M2 |
 | one evaluation of both stats rows, 1 pull-up and 2 pull-down branches per side | 8.91 pJ | schematic, M2 |
@@ -246,7 +248,7 @@ two rows of 16 cells, with column loads in place of the other six rows. The sequ
 
 The sequencer's clock tree and flops dominate. A wake, evaluation and read takes about 11 cycles,
 which costs about 190 pJ in the sequencer at the idle figure, or 12 pJ per bit
-beside the 1.668 pJ of the macro. The SoC should therefore stop CLK while the macro is idle or
+beside the 3.217 pJ of the macro. The SoC should therefore stop CLK while the macro is idle or
 powered down.
 
 The power-down current of VDD at FF, 1.98 V, 85 C, with VVDD starting from 0 V, is 3.61 nA (run
