@@ -37,7 +37,7 @@ and draw the tile into `build/` first.
 | Command | What it does | What it needs | Time |
 |---|---|---|---|
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | powers up, wakes, evaluates and reads the critical row through the sequencer at one corner with two mismatch seeds, prints every figure of the macro bench and writes `build/sim/macro_waveforms.png` | ngspice 45 with d_cosim, Icarus Verilog, Magic, the SKY130 PDK under `$PDK_ROOT`, `signoff`, Python 3 with NumPy and matplotlib | about 6 minutes on two cores |
-| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 25.8 minutes on 8 cores, 145 CPU minutes (run F3) |
+| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 44.4 minutes on 8 cores while other work shared the machine, 192.3 CPU minutes (run F4) |
 
 `python3 -m pip install -r requirements.txt` installs NumPy, pytest and matplotlib. CI runs
 `.ci/run`, which installs make and patch from Debian where they are missing, checks that every
@@ -53,20 +53,20 @@ and seeds, the source of the figure and the run that made it. The runs are liste
 
 | Row | Limit | Value | Corners, seeds | Source | Run | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least 256 bits | 256 | tt, 2 | extracted tile | MV5 | met |
-| function | at least 256 bits | 256 at every corner | all five, 2 | extracted tile | MV4, MV5 | met |
-| read_disturb | 0 cells | 0 (read margin at least 1423 mV) | fs_hot at -40 and 85 C, 100 | extracted tile | DB1 | met |
-| flip_cold | at most 15 % | 5.19 % | tt, 16 | schematic | S5 | met |
-| flip_hot | at most 15 % | 7.05 % | tt, 16 | schematic | S5 | met |
-| hd_inter | 45 to 55 % | 52.69 % | tt, 16 | schematic | S5 | met |
-| hd_challenge (stretch) | at least 30 % | 30.55 % | tt, 16 | schematic | S5 | met, gates nothing |
-| wake | at most 200 ns | 179.9 ns | ss_cold, 2 | extracted tile | MV4 | met |
-| leakage | at most 200 nA | 3.61 nA | ff_hot | schematic | S4 | met |
-| energy | at most 2 pJ per bit | 3.217 pJ with the drawn wiring of the lumped rows (sequencer beside it: 15.30 pJ) | tt, 2 | extracted tile and wired lumped rows | MV9 (FL3) | missed, pending |
-| model against transistors, cold flip rate (goal) | at most 3 points | 0.00 points (5.19 against 5.19 %) | tt | model and schematic | MD4, S5 | met |
-| model against transistors, hot flip rate (goal) | at most 3 points | 0.49 points (7.54 against 7.05 %) | tt | model and schematic | MD4, S5 | met |
-| residual_flip (stretch) | at most 1 % | 0.195 % | tt | model | MD4 | met, gates nothing |
-| discarded (stretch) | at most 50 % | 29.9 % | tt | model | MD4 | met, gates nothing |
+| function_tt | at least 256 bits | 256 | tt, 2 | extracted tile | F4 | met |
+| function | at least 256 bits | 256 at every corner | all five, 2 | extracted tile | F4 | met |
+| read_disturb | 0 cells | 0 | fs_hot at -40 and 85 C, 100 | extracted tile | F4 | met |
+| flip_cold | at most 15 % | 5.34 % | tt, 16 | wired schematic cell | F4 | met |
+| flip_hot | at most 15 % | 6.80 % | tt, 16 | wired schematic cell | F4 | met |
+| hd_inter | 45 to 55 % | 52.19 % | tt, 16 | wired schematic cell | F4 | met |
+| hd_challenge (stretch) | at least 30 % | 29.12 % | tt, 16 | wired schematic cell | F4 | missed, gates nothing |
+| wake | at most 200 ns | 179.9 ns | all five, 2 | extracted tile | F4 | met |
+| leakage | at most 200 nA | 3.85 nA | ff_hot | schematic | F4 | met |
+| energy | at most 2 pJ per bit | 3.217 pJ with the drawn wiring of the lumped rows (sequencer beside it: 15.33 pJ) | tt, 2 | extracted tile and wired lumped rows | F4, MV9 | missed, pending |
+| model against transistors, cold flip rate (goal) | at most 3 points | 0.01 points (5.35 against 5.34 %) | tt | model and wired schematic cell | F4 | met |
+| model against transistors, hot flip rate (goal) | at most 3 points | 0.50 points (7.30 against 6.80 %) | tt | model and wired schematic cell | F4 | met |
+| residual_flip (stretch) | at most 1 % | 0.145 % | tt | model | F4 | met, gates nothing |
+| discarded (stretch) | at most 50 % | 25.4 % | tt | model | F4 | met, gates nothing |
 | logic bench failures | 0 | 0 of 32,298,130 checks | | RTL | LG3 | met |
 | logic reset unknowns | 0 | 0 | | RTL | LG3 | met |
 | flow violations | 0 | 0 | | OpenROAD | FL3 | met |
@@ -234,14 +234,14 @@ next table.
 | Row | Figure | Limit | Corners, seeds | Value | Source, run | Status |
 |---|---|---|---|---|---|---|
 | reset_clean | node difference after reset that depends on the previous state, states held 2 us | at most 1 mV | tt, ss_cold, ff_hot, 2 | 0.0076 mV | extracted tile, S4 | met |
-| reevaluation | bits that differ when the second wake's challenge (0101_0101) is evaluated again after a power-down from a powered state | 0 | all five, 2 | 0 at tt, ss_cold, sf_cold and fs_hot | extracted tile, MV6 | met on seeds 1 and 2; seeds 3 and 4 not run (pending) |
-| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.596 V (ss_cold) | extracted tile, MV4 | met |
-| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, MV4 and MV5 | met |
-| decision_step | largest time step from the fall of DIS to the strobe of the resolve cycle | at most 0.5 ns | all five, 2 | 0.426 ns | extracted tile, MV4 and MV5 | met |
-| decision_time | latest decision of an evaluated row after DIS falls (last sign change of Q - QB, or first pass beyond 80 % of VVDD) | at most 19.5 ns | all five, 2 | 10.51 ns (ss_cold) | extracted tile, MV4 | met |
+| reevaluation | bits that differ when the second wake's challenge (0101_0101) is evaluated again after a power-down from a powered state | 0 | all five, 2 | 0 at every corner | extracted tile, F4 | met on seeds 1 and 2; seeds 3 and 4 not run (pending) |
+| release_supply | lowest VVDD over settle, reset and release | at least 1.55 V | all five, 2 | 1.595 V (ss_cold) | extracted tile, F4 | met |
+| row_hold | bits of row 1 read after the row 0 evaluations that differ from its own evaluation | 0 | all five, 2 | 0 at every corner | extracted tile, F4 | met |
+| decision_step | largest time step from the fall of DIS to the strobe of the resolve cycle | at most 0.5 ns | all five, 2 | 0.426 ns | extracted tile, F4 | met |
+| decision_time | latest decision of an evaluated row after DIS falls (last sign change of Q - QB, or first pass beyond 80 % of VVDD) | at most 19.5 ns | all five, 2 | 13.10 ns (ss_cold) | extracted tile, F4 | met |
 | sequencer_energy | routed sequencer's energy per bit over the energy row's window | present and positive | tt | 15.30 pJ | gate level, FL3 | printed |
-| hd_inter_balance_low, _high | share of ones of columns 0 to 7 and of 8 to 15, mean over the seeds | 34.2 to 65.8 % | tt, 16 | 45.2 and 52.9 % (mean of 16 seeds) | schematic, S5 | met |
-| model_offset | largest offset of the nominal cell over challenge classes and conditions, share of the mismatch spread of D | at most 10 % | tt | 0.00017 % | model, MD4 | met |
+| hd_inter_balance_low, _high | share of ones of columns 0 to 7 and of 8 to 15, mean over the seeds | 34.2 to 65.8 % | tt, 16 | 45.0 and 53.1 % (mean of 16 seeds) | wired schematic cell, F4 | met |
+| model_offset | largest offset of the nominal cell over challenge classes and conditions, share of the mismatch spread of D | at most 10 % | tt | 0.83 % | model on the wired cell, F4 | met |
 | control_glitches | pulses under 2 ns on the analog controls of the routed sequencer with SDF | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
 | gate_agreement, gate_outputs | samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | gate level, FL3 | met |
 | release_offset | start difference at which the decision of an unmismatched cell turns, share of the 39.5 mV spread of D (section 5.6) | at most 5 % | tt, ss_cold, ff_hot | 3.37 % (ff_hot, -1.33 mV) | extracted tile, T7 | met |
@@ -255,15 +255,23 @@ row 0 twice. It powers the macro down from a powered state for 60 ns, wakes it o
 reads row 1, which the sequencer must refuse. A read bit of row 0 agrees only where it equals the
 settled cell and the row's last evaluation and its column's StrongARM latch was reset before the
 read's own strobe and regenerated during it, so neither a missing strobe nor a read that flips a
-cell can agree. The per-corner figures are listed below (two seeds each, runs MV4 and MV5).
+cell can agree. Row 1 is evaluated on 0110_1111, whose pull-down branches are crossed (A1 and B0).
+The per-corner figures of the design described here are listed below (two seeds each, the CI run
+F4, drawing and wiring of run L4).
 
-| Corner | Reads agreeing | Evaluation bits agreeing | Row 1 bits differing | Re-evaluation bits differing | Wake (ns) | Energy (pJ/bit) | Lowest VVDD in release (V) | Latest decision (ns) | Time points |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 256 | 160 | 0 | 0 | 179.9 | 1.698 to 1.701 | 1.763 | 2.9 | 8,191 to 8,233 |
-| ss_cold | 256 | 160 | 0 | 0 | 179.9 | 1.324 | 1.596 | 10.5 | 8,147 to 8,149 |
-| ff_hot | 256 | 160 | 0 | 0 | 179.9 | 2.190 to 2.195 | 1.908 | 1.8 | 8,262 to 8,312 |
-| sf_cold | 256 | 160 | 0 | 0 | 179.9 | 1.281 to 1.282 | 1.597 | 8.6 | 8,141 to 8,184 |
-| fs_hot | 256 | 160 | 0 | 0 | 179.9 | 2.219 to 2.222 | 1.932 | 1.8 | 8,127 to 8,164 |
+| Corner | Reads agreeing | Evaluation bits agreeing | Row 1 bits differing | Re-evaluation bits differing | Wake (ns) | Energy (pJ/bit) | Lowest VVDD in release (V) | Latest decision (ns) | Share of ones, all evaluations (%) | Time points |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 256 | 160 | 0 | 0 | 179.9 | 3.212 to 3.217 | 1.764 | 3.0 | 43.1 and 50.6 | 8,456 to 8,493 |
+| ss_cold | 256 | 160 | 0 | 0 | 179.9 | 2.532 to 2.534 | 1.595 | 13.1 | 43.8 and 49.4 | 8,404 to 8,431 |
+| ff_hot | 256 | 160 | 0 | 0 | 179.9 | 4.053 to 4.057 | 1.908 | 1.9 | 48.1 and 51.9 | 8,435 to 8,529 |
+| sf_cold | 256 | 160 | 0 | 0 | 179.9 | 2.493 to 2.495 | 1.596 | 8.1 | 43.8 and 49.4 | 8,426 to 8,476 |
+| fs_hot | 256 | 160 | 0 | 0 | 179.9 | 4.067 to 4.074 | 1.931 | 2.0 | 44.4 and 53.1 | 8,402 to 8,447 |
+
+The share of ones counts the 160 bits of the ten evaluations of each seed. On the drawing of run
+L1, whose cells all had the same head start, it was 68 to 71 % at tt (design review, section 29).
+Over the 20 seeds and corners above it lies between 43.1 and 53.1 %, and it was 34 to 58 % on the
+drawing of run L3 (runs MV6 and MV8), where the row lines kicked one side's challenge gates
+(failure note 38).
 
 The wake row takes the later of the two wakes, so it holds for the costliest class and for the
 single-branch class that decides slowest. The second wake follows a 60 ns power-down in which
@@ -648,6 +656,16 @@ leave out the few seconds before and after.
 | tile configuration's planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
 | total, `time bash .ci/run` | | | 25.8 wall | | 145.4 (143.3 user, 2.1 system) | |
 
+Run F4, the whole of `.ci/run` on a clean clone of commit 09fb3b4 with an empty HOME, timed the
+design described here: the wired cell and array, the shielded tile of run L4 and the tile's
+release bench with its planted fault. It ended SIGNOFF OPEN on both configurations, with every
+open item on the pending list, in 44.4 minutes of wall time and 192.3 CPU minutes (190.0 user, 2.4
+system). Two other benches shared the machine for the whole run and four more for its first
+minutes, so its wall time is an upper figure. The CPU time meets the 200-minute aim, and the wall
+time misses the 30-minute aim, which stands on the pending list. The tile configuration took 9.4
+minutes of it (4.2 for its rows and 5.2 for its planted faults), and the macro's wired rows run
+about 8,450 time points. The table above gives the runs of F3, before these additions.
+
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
 on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same
 time, one corner at a time (load average 5 to 8), so it is not a run on an idle machine. Run C3,
@@ -771,6 +789,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | DB5 | the disturb column with its edges and bitlines saved, made for the run and not kept | ss_cold, none |
 | S5 | stats, one row a run with fine points at the wordline fall and the release, `signoff sim signoff/mobilekey.toml stats --corner tt --samples 16` | tt, 16 |
 | MD4 | model bench on the rows of run S5, `signoff sim signoff/mobilekey.toml model --corner tt` | tt |
+| F4 | the whole of `.ci/run` on a clean clone of commit 09fb3b4 with an empty HOME, 8 cores shared with other benches, timed: 44.4 min wall, 192.3 CPU min, SIGNOFF OPEN on both configurations | as the configurations set |
 | C3 | the whole of `.ci/run` on a clean clone of commit 8d7e9c7 with an empty HOME, pinned to 2 cores, timed: 82.2 min wall, 159.4 CPU min, SIGNOFF PASS on both configurations | as F3 |
 | E1 | macro with zero-volt supply branches in the core, before the wiring of the lumped rows, on the drawing of run L1 | tt, 2 |
 | E2 to E5 | macro with the wiring of the lumped rows on the drawing of run L3: runs that the co-simulation stopped with a time reversal (failure note 35) | tt, 2 |
