@@ -346,6 +346,14 @@ with its inputs held (1,930 uW at the tool's default activity).
 
 ### 5.4 Response statistics
 
+The cells of the stats bench are mobilekey_bitcell_wired, which carries the drawn wiring of cell 00
+of the extracted tile, and the row carries the drawn wiring of its rail, wordline and lumped cells
+(run L4). On it the CI run F4 gives, at tt over 16 seeds, flip_cold 5.34 %, flip_hot 6.80 %,
+hd_inter 52.19 %, hd_challenge 29.12 % (a stretch row, now missed), pulldown_alike 93.0 % and 49.1 %
+ones at the nominal condition, and the model, fitted on the same wired cell, differs from them by
+0.01 and 0.50 points. The tables and plots of this section that name runs S5 and earlier were made
+on the unwired cell and have not been made again (pending list).
+
 The stats bench simulates one row of 16 cells a run, each its own instance with its own mismatch
 draw, with the row's own header, drivers and bench buffers and every load of a macro row; loads
 that only load a net are merged inside the deck. hd_inter compares the row's two 8-cell halves
