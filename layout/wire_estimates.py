@@ -2,10 +2,13 @@
 # wire_estimates.py -- wire estimates scaled from the extracted tile
 # ==============================================================================
 
-# Prints the capacitors that the schematic parts carry for the drawn wiring:
-# the wired cell, the six lumped cells of a column and one lumped row. Values
-# are typed into spice/ by hand, each file naming the extraction run.
+# Prints the value blocks of the capacitors that the schematic parts carry for
+# the drawn wiring: the wired cell, the six lumped cells of a column and one
+# lumped row. Each block is copied into its file in spice/, which names the
+# extraction run.
 
+import contextlib
+import io
 import sys
 from collections import defaultdict
 
@@ -94,6 +97,89 @@ def cell_wiring(couplings):
         print(f"C {local.upper()} VSS {femtofarads(others, 4)}")
 
 
+# ------------------------------------------------------------------------------
+# Cards
+# ------------------------------------------------------------------------------
+
+# The value blocks of mobilekey_bitcell_wired, mobilekey_column_wiring and
+# mobilekey_row_wiring, folded as their comments say: stack couplings under
+# 3 aF in the cell, and couplings under 0.5 fF between lines in the column
+# and row, go to VSS.
+SHORT = {"CPA0": "PA0", "CPA1": "PA1", "CPB0": "PB0", "CPB1": "PB1", "CNA0": "NA0",
+         "CNA1": "NA1", "CNB0": "NB0", "CNB1": "NB1", "VVDD": "DD", "VSS": "SS",
+         "BL": "BL", "BLB": "BLB"}
+
+
+def parse(lines):
+    return [(first, second, float(value[:-1])) for _, first, second, value in
+            (line.split() for line in lines)]
+
+
+def cell_cards(pairs):
+    folded = defaultdict(float)
+    kept = []
+    for first, second, value in pairs:
+        if "Q" in (first, second) or "QB" in (first, second) or value >= 0.003 or second == "VSS":
+            kept.append([first, second, value])
+        else:
+            folded[first] += value
+    for card in kept:
+        if card[1] == "VSS":
+            card[2] += folded[card[0]]
+    line = lambda first, second, value: f"{('CW' + first + second).ljust(12)} {first.ljust(5)} {second.ljust(5)} {value:.4f}f"
+    return (["* Q and QB"] + [line(*card) for card in kept if card[0] in ("Q", "QB")] +
+            ["", "* stack nodes"] + [line(*card) for card in kept if card[0] not in ("Q", "QB")])
+
+
+def column_cards(pairs):
+    to_ground = defaultdict(float)
+    kept = []
+    for first, second, value in pairs:
+        if second == "VSS":
+            to_ground[first] += value
+        elif value < 0.5 and not first.startswith("BL"):
+            to_ground[first] += value
+            to_ground[second] += value
+        else:
+            kept.append((first, second, value))
+    bitline = {"BL0": "BL", "BLB0": "BLB"}
+    cards = [(bitline.get(first, first), second, value) for first, second, value in kept]
+    cards += [(bitline.get(net, net), "VSS", value) for net, value in to_ground.items()]
+    group = lambda net: 0 if net.startswith("CP") else 1 if net.startswith("CN") else \
+        2 if net == "VVDD" else 3
+    cards.sort(key=lambda card: (group(card[0]), card[0], card[1] == "VSS", card[1]))
+    titles = ["* pull-up challenge lines", "* pull-down challenge lines", "* gated supply",
+              "* bitlines"]
+    lines, last = [], None
+    for first, second, value in cards:
+        if group(first) != last:
+            lines += ([""] if last is not None else []) + [titles[group(first)]]
+            last = group(first)
+        name = "CW" + SHORT[first] + SHORT[second]
+        lines.append(f"{name.ljust(10)} {first.ljust(5)} {second.ljust(5)} {value:.2f}f")
+    return lines
+
+
+def row_cards(pairs):
+    lines = []
+    for line, port, title in (("VPU0", "VPU", "* row rail"), ("WL0", "WL", "* wordline")):
+        lines += ([""] if lines else []) + [title]
+        ground = 0.0
+        for first, second, value in pairs:
+            if first != line:
+                continue
+            if second == "VSS" or (value < 0.5 and second != "WL1"):
+                ground += value
+            elif second == "WL1":
+                lines.append(f"{('CW' + port + 'PAIR').ljust(10)} {port.ljust(5)} {'WLPAIR'.ljust(6)} "
+                             f"{value / 2:.3f}f")
+            else:
+                lines.append(f"{('CW' + port + SHORT[second]).ljust(10)} {port.ljust(5)} "
+                             f"{second.ljust(6)} {value:.2f}f")
+        lines.append(f"{('CW' + port + 'SS').ljust(10)} {port.ljust(5)} {'VSS'.ljust(6)} {ground:.2f}f")
+    return lines
+
+
 def main(arguments):
     if len(arguments) != 1:
         print("usage: wire_estimates.py EXTRACTED_TILE_SPICE", file=sys.stderr)
@@ -102,9 +188,17 @@ def main(arguments):
     if not couplings:
         print(f"wire_estimates: no wiring capacitance in {arguments[0]}", file=sys.stderr)
         return 1
-    cell_wiring(couplings)
-    column_wiring(couplings)
-    row_wiring(couplings)
+    raw = io.StringIO()
+    with contextlib.redirect_stdout(raw):
+        cell_wiring(couplings)
+        column_wiring(couplings)
+        row_wiring(couplings)
+    blocks = raw.getvalue().split("* ")[1:]
+    for title, cards in zip(("mobilekey_bitcell_wired", "mobilekey_column_wiring",
+                             "mobilekey_row_wiring"), (cell_cards, column_cards, row_cards)):
+        print(f"* {title}")
+        print("\n".join(cards(parse(blocks.pop(0).splitlines()[1:]))))
+        print()
     return 0
 
 

@@ -643,26 +643,26 @@ at most 0.20 ns. The other block benches have not been run again at the crossing
 
 Each bench runs one ngspice thread a run, and each bench's time-out (`minutes` in
 `signoff/mobilekey.toml`) is about three times its run with the machine loaded. The table gives
-each bench's devices and time points, and from run F3 (the whole of `.ci/run` on a clean clone of
-commit 5b31979 with an empty HOME, 8 cores, wrapped in `time`) the minutes of its slowest run and
+each bench's devices and time points, and from runs F4 (the design described here) and F3 (commit
+5b31979, before the wired array and the tile's release bench), each the whole of `.ci/run` on a
+clean clone with an empty HOME on 8 cores, wrapped in `time`, the minutes of its slowest run and
 the CPU minutes of all its runs. A run's minutes are taken from the times of the files in its run
 folder (the netlist written before ngspice starts, the last output written after it ends), so they
 leave out the few seconds before and after.
 
-| Bench | Devices | Time points a run | Minutes a run, loaded (F3, slowest) | Runs | CPU minutes (F3) | Time-out |
-|---|---|---|---|---|---|---|
-| macro (5 corners x 2 seeds) | about 2,300 | 8,130 to 8,310 (MV4, MV5) | 6.5 | 10 | 61.5 | 20 min |
-| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 2.9 | 16 | 37.4 | 12 min |
-| disturb (100 seeds x 2 temperatures) | | | 0.22 | 200 | 30.2 | default |
-| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.1 | 1 | 4.1 | 20 min |
-| flow, OpenROAD, timing, gate-level check and energy | | | 6.2 | 1 | 6.2 | default |
-| reset | | | 0.23 | 6 | 1.1 | default |
-| leakage | | | 0.4 | 1 | 0.4 | default |
-| logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | default |
-| planted faults of the main configuration (macro model, logic, stats) | | | | 3 | 3.3 (wall) | as their benches |
-| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.1 to 4.5, machine shared (T5) | 3 | not yet run in CI | 25 min |
-| tile configuration's planted fault, unit tests, tile drawing, sequencer build | | | | | about 1 | |
-| total, `time bash .ci/run` | | | 25.8 wall | | 145.4 (143.3 user, 2.1 system) | |
+| Bench | Devices | Time points a run | Minutes a run, loaded (F4, slowest) | Runs | CPU minutes (F4) | CPU minutes (F3) | Time-out |
+|---|---|---|---|---|---|---|---|
+| macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 10 | 89.5 | 61.5 | 30 min |
+| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 16 | 56.7 | 37.4 | 12 min |
+| disturb (100 seeds x 2 temperatures) | | | 0.38 | 200 | 51.7 | 30.2 | default |
+| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 1 | 4.3 | 4.1 | 13 min |
+| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 1 | 5.7 | 6.2 | default |
+| reset | | | 0.25 | 6 | 1.3 | 1.1 | default |
+| leakage | | | 0.6 | 1 | 0.6 | 0.4 | default |
+| logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | 0.2 | default |
+| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 3 | 12.3 | not in F3 | 13 min |
+| planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | | about 20 (9.0 wall) | about 4 | as their benches |
+| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
 
 Run F4, the whole of `.ci/run` on a clean clone of commit 09fb3b4 with an empty HOME, timed the
 design described here: the wired cell and array, the shielded tile of run L4 and the tile's
@@ -672,7 +672,7 @@ system). Two other benches shared the machine for the whole run and four more fo
 minutes, so its wall time is an upper figure. The CPU time meets the 200-minute aim, and the wall
 time misses the 30-minute aim, which stands on the pending list. The tile configuration took 9.4
 minutes of it (4.2 for its rows and 5.2 for its planted faults), and the macro's wired rows run
-about 8,450 time points. The table above gives the runs of F3, before these additions.
+about 8,450 time points. The time-outs were set from F4's slowest runs.
 
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
 on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same
