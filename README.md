@@ -338,8 +338,8 @@ The sequencer is not part of the energy row, but its energy over the same window
 it. The flow bench simulates the routed sequencer with SDF at the typical Liberty corner on the
 macro bench's own command sequence, with a response word of half ones at every strobe, and takes
 the power of the window from OpenSTA (run FL3). It draws 1,020 uW over the 239.9 ns window, 244.8
-pJ, or 15.30 pJ per bit, so a wake, evaluation and read costs 17.0 pJ per bit with the macro's
-1.700 pJ. The sequencer has no clock gating, so the SoC should stop CLK while the macro is idle or
+pJ, or 15.30 pJ per bit, so a wake, evaluation and read costs 18.5 pJ per bit with the macro's
+3.217 pJ. The sequencer has no clock gating, so the SoC should stop CLK while the macro is idle or
 powered down (failure note 26). Routed by the stock OpenROAD flow on sky130_fd_sc_hd, it has 1,222
 cells, 223 of them flops, in a core of 26,133 um2 at 40 % utilization, and draws 889 uW at 50 MHz
 with its inputs held (1,930 uW at the tool's default activity).

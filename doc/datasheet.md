@@ -140,53 +140,57 @@ UNSTABLE mask flags and whose responses agree between the three.
 ## 4. Electrical characteristics
 
 Every row of the specification and of the project is listed below with its limit, the corner and
-seeds it is judged at, the worst value, and the source of the figure. Runs S4 and F1 are CI
-runs of the whole sign-off on clean clones (commits a5e816b and 35c8c93), and they give
-equal figures in every row that they share. The other runs
-are named in the README's run table. The schematic source has estimated wire loads and junction
-areas, and the extracted tile is the drawn 2 x 2 tile with its capacitance.
+seeds it is judged at, the worst value, its status and the source of the figure. Run F4 is the CI
+run of the whole sign-off on a clean clone of commit 09fb3b4. The other runs are named in the
+README's run table. The schematic source has estimated wire loads and junction areas, the wired
+schematic cell carries the drawn wiring of cell 00 of the tile and its row (run L4), and the
+extracted tile is the drawn 2 x 2 tile with its capacitance.
 
-| Row | Limit | Corners, seeds | Value | Source, run |
-|---|---|---|---|---|
-| Reads agreeing with the settled cells, typical | at least 256 bits | tt, 2 | 256 | extracted tile, MV5 |
-| Reads agreeing with the settled cells, every corner | at least 256 bits | five corners, 2 | 256 at each | extracted tile, MV4 and MV5 |
-| Cells flipped by a read, weakest pull-down challenges | 0 | fs, 1.98 V, -40 and 85 C, 100 | 0, read margin at least 1423 mV, precharge and wordline on one edge | extracted tile, DB1 |
-| Flip rate, 1.62 V and -40 C against 1.8 V and 27 C | at most 15 % | tt, 16 | 5.19 % | schematic, S5 |
-| Flip rate, 1.98 V and 85 C against 1.8 V and 27 C | at most 15 % | tt, 16 | 7.05 % | schematic, S5 |
-| Inter-instance Hamming distance | 45 to 55 % | tt, 16 | 52.69 % | schematic, S5 |
-| Distance between one cell's responses to different challenges (stretch) | at least 30 % | tt, 16 | 30.55 % | schematic, S5 |
-| Wake, power-down release to the first valid response | at most 200 ns | ss, 1.62 V, -40 C, 2 | 179.9 ns | extracted tile, MV4 |
-| Power-down leakage of VDD, sequencer excluded | at most 200 nA | ff, 1.98 V, 85 C | 3.61 nA | schematic, S4 |
-| Energy per response bit, wake, evaluation of the costliest class and read | at most 2 pJ | tt, 2 | 1.700 pJ (routed sequencer beside it 15.30 pJ, FL3) | extracted tile, MV5 |
-| Model against transistors, cold flip rate | within 3 points | tt | 0.00 points (5.19 against 5.19 %) | model and schematic, MD4 and S5 |
-| Model against transistors, hot flip rate | within 3 points | tt | 0.49 points (7.54 against 7.05 %) | model and schematic, MD4 and S5 |
-| Residual flip rate after screening, noise included (stretch) | at most 1 % | tt | 0.19 %, enrolled at three conditions | model, MD1 |
-| Cells discarded by screening (stretch) | at most 50 % | tt | 30.0 % | model, MD1 |
-| Logic bench comparisons | at least 1000 | | 32,254,099 | RTL, LG2 |
-| Logic bench failures | 0 | | 0 | RTL, LG2 |
-| Outputs unknown after reset | 0 | | 0 | RTL, LG2 |
-| Routing violations of the sequencer | 0 | | 0 | OpenROAD, FL2 |
-| Worst slack, slow corner, 5 % derate | at least 0 ns | ss, 1.60 V, -40 C | 0.126 ns (hold) | OpenROAD, FL2 |
-| Worst slack, fast corner, 5 % derate | at least 0 ns | ff, 1.95 V, -40 C | 0.219 ns (hold) | OpenROAD, FL2 |
+| Row | Limit | Corners, seeds | Value | Status | Source, run |
+|---|---|---|---|---|---|
+| Reads agreeing with the settled cells, typical | at least 256 bits | tt, 2 | 256 | met | extracted tile, F4 |
+| Reads agreeing with the settled cells, every corner | at least 256 bits | five corners, 2 | 256 at each | met | extracted tile, F4 |
+| Cells flipped by a read, weakest pull-down challenges | 0 | fs, 1.98 V, -40 and 85 C, 100 | 0 | met | extracted tile, F4 |
+| Flip rate, 1.62 V and -40 C against 1.8 V and 27 C | at most 15 % | tt, 16 | 5.34 % | met | wired schematic cell, F4 |
+| Flip rate, 1.98 V and 85 C against 1.8 V and 27 C | at most 15 % | tt, 16 | 6.80 % | met | wired schematic cell, F4 |
+| Inter-instance Hamming distance | 45 to 55 % | tt, 16 | 52.19 % | met | wired schematic cell, F4 |
+| Distance between one cell's responses to different challenges (stretch) | at least 30 % | tt, 16 | 29.12 % | missed, gates nothing (pending) | wired schematic cell, F4 |
+| Wake, power-down release to the first valid response | at most 200 ns | five corners, 2 | 179.9 ns | met | extracted tile, F4 |
+| Power-down leakage of VDD, sequencer excluded | at most 200 nA | ff, 1.98 V, 85 C | 3.85 nA | met | schematic, F4 |
+| Energy per response bit, wake, evaluation of the costliest class and read | at most 2 pJ | tt, 2 | 3.217 pJ (routed sequencer beside it 15.30 pJ, FL3) | missed (pending) | extracted tile and wired lumped rows, MV9 |
+| Model against transistors, cold flip rate | within 3 points | tt | 0.01 points (5.35 against 5.34 %) | met | model and wired schematic cell, F4 |
+| Model against transistors, hot flip rate | within 3 points | tt | 0.50 points (7.30 against 6.80 %) | met | model and wired schematic cell, F4 |
+| Residual flip rate after screening, noise included (stretch) | at most 1 % | tt | 0.145 %, enrolled at three conditions | met, gates nothing | model, F4 |
+| Cells discarded by screening (stretch) | at most 50 % | tt | 25.4 % | met, gates nothing | model, F4 |
+| Logic bench comparisons | at least 1000 | | 32,298,130 | met | RTL, LG3 |
+| Logic bench failures | 0 | | 0 | met | RTL, LG3 |
+| Outputs unknown after reset | 0 | | 0 | met | RTL, LG3 |
+| Routing violations of the sequencer | 0 | | 0 | met | OpenROAD, FL3 |
+| Worst slack, slow corner, 5 % derate | at least 0 ns | ss, 1.60 V, -40 C | 0.152 ns (hold) | met | OpenROAD, FL3 |
+| Worst slack, fast corner, 5 % derate | at least 0 ns | ff, 1.95 V, -40 C | 0.234 ns (hold) | met | OpenROAD, FL3 |
 
 The project holds the design to further rows of its own, listed next.
 
-| Row | Limit | Corners, seeds | Value | Source, run |
-|---|---|---|---|---|
-| Node difference after reset that depends on the previous state | at most 1 mV | tt, ss cold, ff hot, 2 | 0.0076 mV | extracted tile, S4 |
-| Bits that differ when the second wake's challenge is evaluated again | 0 | five corners, 2 | 0 at each | extracted tile, MV4 and MV5 |
-| Lowest VVDD during any release | at least 1.55 V | five corners, 2 | 1.596 V | extracted tile, MV4 |
-| Row 1 bits changed by the row 0 evaluations | 0 | five corners, 2 | 0 | extracted tile, MV4 and MV5 |
-| Largest time step through the decisions | at most 0.5 ns | five corners, 2 | 0.426 ns | extracted tile, MV4 and MV5 |
-| Latest decision after DIS falls | at most 19.5 ns | five corners, 2 | 10.5 ns | extracted tile, MV4 |
-| Share of ones of each half-row, mean over the seeds | 34.2 to 65.8 % | tt, 16 | 45.2 and 52.9 % | schematic, S5 |
-| Cell offset of the model, share of the mismatch spread | at most 10 % | tt | 0.00002 % | model, MD1 |
-| Extracted tile, start difference at which an unmismatched cell's decision turns, share of the spread of D | at most 5 % | tt, ss cold, ff hot | 43.9 % (17.3 mV, missed) | extracted tile, T1 |
-| Extracted tile, DIS to 80 % of VVDD across the nodes from 6, 1 and 0.1 mV off balance | at most 10 ns | tt, ss cold, ff hot | 12.21 ns (missed) | extracted tile, T1 |
-| Pulses under 2 ns on the sequencer's analog controls | 0 | slow and fast Liberty | 0 | routed netlist with SDF, FL2 |
-| Samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | routed netlist with SDF, FL2 |
+| Row | Limit | Corners, seeds | Value | Status | Source, run |
+|---|---|---|---|---|---|
+| Node difference after reset that depends on the previous state | at most 1 mV | tt, ss cold, ff hot, 2 | 0.0076 mV | met | extracted tile, S4 |
+| Bits that differ when the second wake's challenge is evaluated again | 0 | five corners, 2 | 0 at each | met on seeds 1 and 2; seeds 3 and 4 not run (pending) | extracted tile, F4 |
+| Lowest VVDD during any release | at least 1.55 V | five corners, 2 | 1.595 V (ss cold) | met | extracted tile, F4 |
+| Row 1 bits changed by the row 0 evaluations | 0 | five corners, 2 | 0 | met | extracted tile, F4 |
+| Largest time step through the decisions | at most 0.5 ns | five corners, 2 | 0.426 ns | met | extracted tile, F4 |
+| Latest decision after DIS falls | at most 19.5 ns | five corners, 2 | 13.10 ns (ss cold) | met | extracted tile, F4 |
+| Routed sequencer's energy per bit over the energy row's window | present and positive | tt | 15.30 pJ | printed | gate level, FL3 |
+| Share of ones of each half-row, mean over the seeds | 34.2 to 65.8 % | tt, 16 | 45.0 and 53.1 % | met | wired schematic cell, F4 |
+| Cell offset of the model, share of the mismatch spread | at most 10 % | tt | 0.83 % | met | model on the wired cell, F4 |
+| Extracted tile, start difference at which an unmismatched cell's decision turns, share of the spread of D | at most 5 % | tt, ss cold, ff hot | 3.37 % (ff hot, -1.33 mV) | met | extracted tile, T7 |
+| Extracted tile, DIS to 80 % of VVDD across the nodes from 6, 1 and 0.1 mV off balance | at most 10 ns | tt, ss cold, ff hot | 12.02 ns (ss cold) | missed (pending) | extracted tile, T7 |
+| Pulses under 2 ns on the sequencer's analog controls | 0 | slow and fast Liberty | 0 | met | routed netlist with SDF, FL3 |
+| Samples of the routed sequencer that differ from the RTL | 0 | slow and fast Liberty | 0 | met | routed netlist with SDF, FL3 |
 
 ## 5. Response quality
+
+The figures, tables and plot of this section were made on the cell before its drawn wiring (runs
+M2, S4, MF and MS) and have not been made again; section 4 gives the rows on the wired cell.
 
 The flip rates, distances and energies of the figure below come from the stats bench at tt on
 32 seeds (run M2, schematic): two independent rows, each with its own header and drivers, answer
@@ -272,6 +276,10 @@ metals 1 to 5).
 
 ## 8. Response model
 
+The figures, tables and plot of this section were made on the cell before its drawn wiring (runs
+MD1 to MD3 and MP, against stats runs S4, M2, MF and MS) and have not been made again; section 4
+gives the model's rows on the wired cell.
+
 The response model (mobilekey/model.py) predicts the flip rates and the effect of screening from
 block simulations that the model bench makes at the corner. A cell answers 1 when its decision
 D = d0 + sum_i s_i dVt_i is positive, where dVt_i is the threshold mismatch of device i and the sum
@@ -341,4 +349,6 @@ The rows below are not met, and stand on the project's pending list with their r
 | Pull-down bits (design review) | 93.4 % of answers alike (run S5) | The pull-down branches act only once the nodes pass the nfet threshold, so they move few decisions. |
 | Macro wordline fall step (listed) | not compared | The macro steps its wordline fall with a 2 ns cap, while the stats bench needed 40 ps points there (run S5). |
 | Energy of the wake's settle cycle by class (design review) | about 0.06 pJ per bit, estimate | The class correction of the energy row covers each evaluation's four cycles, not the settle cycle. |
+| Energy per response bit (specification) | 3.217 pJ against 2 pJ at tt (run MV9) | The drawn wiring of the six lumped rows, chiefly VVDD's wiring and the challenge lines, raised it (failure note 36); no design change has been tried yet. |
+| DIS to 80 % of VVDD across the nodes, extracted tile (project) | 12.02 ns against 10 ns at ss cold (run T7) | At 1.62 V and -40 C a cell 0.1 mV off balance regenerates too slowly, so the read's wordline rises before it has decided (failure note 33); no change has been tried yet. |
 | CI wall time (listed) | 45.0 min on 8 cores (run F1) and 125.8 min on 2 cores (run C2, before the model, logic and flow benches) | The macro run takes 12.9 min against its 6 min budget. The aim is 30 min on 8 cores. |
