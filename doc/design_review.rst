@@ -458,7 +458,8 @@ sign-off takes. They are listed below. The runs named are those of the README's 
        sequencer is not clock-gated.
      - Macro bench ``energy_pj_per_bit`` and ``energy_class_shortfall_pj`` (run MV5), the flow
        bench's ``sequencer_energy_pj_per_bit`` with its own row (run FL3, 15.30 pJ per bit
-       against the macro's 1.70), and the unit tests of the class correction in both orders.
+       against the macro's 3.217, run MV9), and the unit tests of the class correction in both
+       orders.
    * - 42
      - A READ after a wake returns what the settle cycle resolved, with VALID and no ERROR, while
        the documents promised the row's last evaluation.
@@ -667,7 +668,8 @@ says so with its figure.
      - serious
      - The column load carries the drawn wiring of its six cells (mobilekey_column_wiring), the
        array carries the same for column 15 and the wiring of each lumped row's VPU and
-       wordline (mobilekey_row_wiring), all scaled from run L3.
-     - The macro's energy row: 3.01 pJ per bit at tt against 2 on the wiring of run L3 (runs E6
-       and MV6), listed with its energy by part (failure note 36). Function, wake, reevaluation
-       and row_hold held at every corner (runs MV6 and MV8).
+       wordline (mobilekey_row_wiring), all scaled from run L4.
+     - The macro's energy row: 3.217 pJ per bit at tt against 2 on the wiring of run L4 (run
+       MV9; 3.01 on that of run L3, runs E6 and MV6), listed with its energy by part (failure
+       note 36). Function, wake, reevaluation and row_hold held at every corner (runs MV6 and
+       MV8).

@@ -339,7 +339,7 @@ it. The flow bench simulates the routed sequencer with SDF at the typical Libert
 macro bench's own command sequence, with a response word of half ones at every strobe, and takes
 the power of the window from OpenSTA (run FL3). It draws 1,020 uW over the 239.9 ns window, 244.8
 pJ, or 15.30 pJ per bit, so a wake, evaluation and read costs 18.5 pJ per bit with the macro's
-3.217 pJ. The sequencer has no clock gating, so the SoC should stop CLK while the macro is idle or
+3.217 pJ (run MV9). The sequencer has no clock gating, so the SoC should stop CLK while the macro is idle or
 powered down (failure note 26). Routed by the stock OpenROAD flow on sky130_fd_sc_hd, it has 1,222
 cells, 223 of them flops, in a core of 26,133 um2 at 40 % utilization, and draws 889 uW at 50 MHz
 with its inputs held (1,930 uW at the tool's default activity).
@@ -654,12 +654,12 @@ leave out the few seconds before and after.
 |---|---|---|---|---|---|---|---|
 | macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 10 | 89.5 | 61.5 | 30 min |
 | stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 16 | 56.7 | 37.4 | 12 min |
-| disturb (100 seeds x 2 temperatures) | | | 0.38 | 200 | 51.7 | 30.2 | default |
+| disturb (100 seeds x 2 temperatures) | | | 0.38 | 200 | 51.7 | 30.2 | 2 min |
 | model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 1 | 4.3 | 4.1 | 13 min |
-| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 1 | 5.7 | 6.2 | default |
-| reset | | | 0.25 | 6 | 1.3 | 1.1 | default |
-| leakage | | | 0.6 | 1 | 0.6 | 0.4 | default |
-| logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | 0.2 | default |
+| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 1 | 5.7 | 6.2 | 19 min |
+| reset | | | 0.25 | 6 | 1.3 | 1.1 | 1 min |
+| leakage | | | 0.6 | 1 | 0.6 | 0.4 | 2 min |
+| logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | 0.2 | 1 min |
 | tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 3 | 12.3 | not in F3 | 13 min |
 | planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | | about 20 (9.0 wall) | about 4 | as their benches |
 | total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
@@ -672,7 +672,9 @@ system). Two other benches shared the machine for the whole run and four more fo
 minutes, so its wall time is an upper figure. The CPU time meets the 200-minute aim, and the wall
 time misses the 30-minute aim, which stands on the pending list. The tile configuration took 9.4
 minutes of it (4.2 for its rows and 5.2 for its planted faults), and the macro's wired rows run
-about 8,450 time points. The time-outs were set from F4's slowest runs.
+about 8,450 time points. The time-outs are 2.8 to 3.3 times the slowest loaded run of F4 or F5,
+except for the disturb, reset and logic runs, which take under half a minute and have a time-out
+of one or two whole minutes.
 
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
 on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same
@@ -812,6 +814,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | MD6 | model bench with the row and column wiring of run L3 in its rows | tt |
 | MD7 | as MD6 with the wiring of run L4 | tt |
 | MV9 | macro on the drawing and wiring of run L4 | tt, 2 |
+| F5 | the whole of `.ci/run` on a clean clone of commit 199521a (the design of F4) with an empty HOME, 8 cores of an otherwise idle machine, timed: 38.6 min wall, 193.0 CPU min (190.5 user, 2.5 system), SIGNOFF OPEN on both configurations | as the configurations set |
 | F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one

@@ -277,8 +277,8 @@ metals 1 to 5).
 ## 8. Response model
 
 The figures, tables and plot of this section were made on the cell before its drawn wiring (runs
-MD1 to MD3 and MP, against stats runs S4, M2, MF and MS) and have not been made again; section 4
-gives the model's rows on the wired cell.
+MD1 to MD3 and MP) and have not been made again; section 4 gives the model's rows on the wired
+cell.
 
 The response model (mobilekey/model.py) predicts the flip rates and the effect of screening from
 block simulations that the model bench makes at the corner. A cell answers 1 when its decision
@@ -349,6 +349,6 @@ The rows below are not met, and stand on the project's pending list with their r
 | Pull-down bits (design review) | 93.4 % of answers alike (run S5) | The pull-down branches act only once the nodes pass the nfet threshold, so they move few decisions. |
 | Macro wordline fall step (listed) | not compared | The macro steps its wordline fall with a 2 ns cap, while the stats bench needed 40 ps points there (run S5). |
 | Energy of the wake's settle cycle by class (design review) | about 0.06 pJ per bit, estimate | The class correction of the energy row covers each evaluation's four cycles, not the settle cycle. |
-| Energy per response bit (specification) | 3.217 pJ against 2 pJ at tt (run MV9) | The drawn wiring of the six lumped rows, chiefly VVDD's wiring and the challenge lines, raised it (failure note 36); no design change has been tried yet. |
-| DIS to 80 % of VVDD across the nodes, extracted tile (project) | 12.02 ns against 10 ns at ss cold (run T7) | At 1.62 V and -40 C a cell 0.1 mV off balance regenerates too slowly, so the read's wordline rises before it has decided (failure note 33); no change has been tried yet. |
+| Energy per response bit (specification) | 3.217 pJ against 2 pJ at tt (extracted tile and wired lumped rows, run MV9) | The drawn wiring of the six lumped rows, chiefly VVDD's wiring and the challenge lines, raised it (failure note 36); no design change has been tried yet. |
+| DIS to 80 % of VVDD across the nodes, extracted tile (project) | 12.02 ns against 10 ns at ss cold (extracted tile, run T7) | At 1.62 V and -40 C a cell 0.1 mV off balance regenerates too slowly, so the read's wordline rises before it has decided (failure note 33); no change has been tried yet. |
 | CI wall time (listed) | 45.0 min on 8 cores (run F1) and 125.8 min on 2 cores (run C2, before the model, logic and flow benches) | The macro run takes 12.9 min against its 6 min budget. The aim is 30 min on 8 cores. |
