@@ -37,7 +37,7 @@ and draw the tile into `build/` first.
 | Command | What it does | What it needs | Time |
 |---|---|---|---|
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | powers up, wakes, evaluates and reads the critical row through the sequencer at one corner with two mismatch seeds, prints every figure of the macro bench and writes `build/sim/macro_waveforms.png` | ngspice 45 with d_cosim, Icarus Verilog, Magic, the SKY130 PDK under `$PDK_ROOT`, `signoff`, Python 3 with NumPy and matplotlib | about 6 minutes on two cores |
-| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 44.4 minutes on 8 cores while other work shared the machine, 192.3 CPU minutes (run F4) |
+| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 37.5 minutes on 8 cores of an otherwise idle machine, 187.9 CPU minutes (run F6) |
 
 `python3 -m pip install -r requirements.txt` installs NumPy, pytest and matplotlib. CI runs
 `.ci/run`, which installs make and patch from Debian where they are missing, checks that every
@@ -643,26 +643,26 @@ at most 0.20 ns. The other block benches have not been run again at the crossing
 
 Each bench runs one ngspice thread a run, and each bench's time-out (`minutes` in
 `signoff/mobilekey.toml`) is about three times its run with the machine loaded. The table gives
-each bench's devices and time points, and from runs F4 (the design described here) and F3 (commit
-5b31979, before the wired array and the tile's release bench), each the whole of `.ci/run` on a
-clean clone with an empty HOME on 8 cores, wrapped in `time`, the minutes of its slowest run and
-the CPU minutes of all its runs. A run's minutes are taken from the times of the files in its run
+each bench's devices and time points, and from runs F4 and F6 (the design described here) and F3
+(commit 5b31979, before the wired array and the tile's release bench), each the whole of `.ci/run`
+on a clean clone with an empty HOME on 8 cores, wrapped in `time`, the minutes of its slowest run
+and the CPU minutes of all its runs. A run's minutes are taken from the times of the files in its run
 folder (the netlist written before ngspice starts, the last output written after it ends), so they
 leave out the few seconds before and after.
 
-| Bench | Devices | Time points a run | Minutes a run, loaded (F4, slowest) | Runs | CPU minutes (F4) | CPU minutes (F3) | Time-out |
-|---|---|---|---|---|---|---|---|
-| macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 10 | 89.5 | 61.5 | 30 min |
-| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 16 | 56.7 | 37.4 | 12 min |
-| disturb (100 seeds x 2 temperatures) | | | 0.38 | 200 | 51.7 | 30.2 | 2 min |
-| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 1 | 4.3 | 4.1 | 13 min |
-| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 1 | 5.7 | 6.2 | 19 min |
-| reset | | | 0.25 | 6 | 1.3 | 1.1 | 1 min |
-| leakage | | | 0.6 | 1 | 0.6 | 0.4 | 2 min |
-| logic, Verilator bench and Icarus reset test | | | 0.2 | 1 | 0.2 | 0.2 | 1 min |
-| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 3 | 12.3 | not in F3 | 13 min |
-| planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | | about 20 (9.0 wall) | about 4 | as their benches |
-| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
+| Bench | Devices | Time points a run | Minutes a run, loaded (F4, slowest) | Minutes a run (F6, slowest) | Runs | CPU minutes (F4) | CPU minutes (F3) | Time-out |
+|---|---|---|---|---|---|---|---|---|
+| macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 7.35 | 10 | 89.5 | 61.5 | 30 min |
+| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 2.94 | 16 | 56.7 | 37.4 | 12 min |
+| disturb (100 seeds x 2 temperatures) | | | 0.38 | 0.27 | 200 | 51.7 | 30.2 | 2 min |
+| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 4.65 | 1 | 4.3 | 4.1 | 13 min |
+| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 6.33 | 1 | 5.7 | 6.2 | 19 min |
+| reset | | | 0.25 | 0.19 | 6 | 1.3 | 1.1 | 1 min |
+| leakage | | | 0.6 | 0.44 | 1 | 0.6 | 0.4 | 2 min |
+| logic, Verilator bench and Icarus reset test | | | 0.2 | 0.19 | 1 | 0.2 | 0.2 | 1 min |
+| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 3.94 | 3 | 12.3 | not in F3 | 13 min |
+| planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | 8.7 wall | | about 20 (9.0 wall) | about 4 | as their benches |
+| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | 37.5 wall | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
 
 Run F4, the whole of `.ci/run` on a clean clone of commit 09fb3b4 with an empty HOME, timed the
 design described here: the wired cell and array, the shielded tile of run L4 and the tile's
@@ -676,13 +676,19 @@ about 8,450 time points. The time-outs are 2.8 to 3.3 times the slowest loaded r
 except for the disturb, reset and logic runs, which take under half a minute and have a time-out
 of one or two whole minutes.
 
+Runs F5 and F6, the same design on clean clones of commits 199521a and b82e0ae on 8 cores of an
+otherwise idle machine, took 38.6 and 37.5 minutes of wall time and 193.0 and 187.9 CPU minutes,
+and ended SIGNOFF OPEN on both configurations with every open item on the pending list. The wall
+time still misses the 30-minute aim: the macro's ten runs, of up to 7.35 minutes each, hold most of
+it.
+
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
 on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same
 time, one corner at a time (load average 5 to 8), so it is not a run on an idle machine. Run C3,
 the same design pinned to cores 0 and 1 with `taskset` while other work ran on the other six,
 took 82.2 minutes of wall time and 159.4 CPU minutes, within the 100 minutes that the CPU aim
 allows on 2 cores and the 120 minutes after which CI is cut. Both runs were made before the drawn
-wiring of the lumped rows and the tile's release bench were added, which the next CI run times.
+wiring of the lumped rows and the tile's release bench were added, which runs F4 to F6 time.
 
 Before this revision a macro run took 12.3 minutes and 14,242 time points at tt (run B0), a stats
 run 5.8 minutes and the model bench 9.1, and the whole of `.ci/run` took 45.0 minutes on 8 cores
@@ -815,6 +821,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | MD7 | as MD6 with the wiring of run L4 | tt |
 | MV9 | macro on the drawing and wiring of run L4 | tt, 2 |
 | F5 | the whole of `.ci/run` on a clean clone of commit 199521a (the design of F4) with an empty HOME, 8 cores of an otherwise idle machine, timed: 38.6 min wall, 193.0 CPU min (190.5 user, 2.5 system), SIGNOFF OPEN on both configurations | as the configurations set |
+| F6 | the whole of `.ci/run` on a clean clone of commit b82e0ae (the design of F4, with the time-outs of run F5) with an empty HOME, 8 cores of an otherwise idle machine, timed: 37.5 min wall, 187.9 CPU min (185.5 user, 2.5 system), SIGNOFF OPEN on both configurations | as the configurations set |
 | F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one
