@@ -654,15 +654,15 @@ leave out the few seconds before and after.
 |---|---|---|---|---|---|---|---|---|
 | macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 7.35 | 10 | 89.5 | 61.5 | 30 min |
 | stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 2.94 | 16 | 56.7 | 37.4 | 12 min |
-| disturb (100 seeds x 2 temperatures) | | | 0.38 | 0.27 | 200 | 51.7 | 30.2 | 2 min |
+| disturb (100 seeds x 2 temperatures) | | | 0.38 | 0.27 | 200 | 51.7 | 30.2 | 1.2 min |
 | model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 4.65 | 1 | 4.3 | 4.1 | 13 min |
 | flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 6.33 | 1 | 5.7 | 6.2 | 19 min |
-| reset | | | 0.25 | 0.19 | 6 | 1.3 | 1.1 | 1 min |
+| reset | | | 0.25 | 0.19 | 6 | 1.3 | 1.1 | 0.75 min |
 | leakage | | | 0.6 | 0.44 | 1 | 0.6 | 0.4 | 2 min |
-| logic, Verilator bench and Icarus reset test | | | 0.2 | 0.19 | 1 | 0.2 | 0.2 | 1 min |
+| logic, Verilator bench and Icarus reset test | | | 0.2 | 0.19 | 1 | 0.2 | 0.2 | 0.6 min |
 | tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 3.94 | 3 | 12.3 | not in F3 | 13 min |
 | planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | 8.7 wall | | about 20 (9.0 wall) | about 4 | as their benches |
-| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | 37.5 wall | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
+| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | 37.5 wall, 187.9 CPU (185.5 user, 2.5 system) | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
 
 Run F4, the whole of `.ci/run` on a clean clone of commit 09fb3b4 with an empty HOME, timed the
 design described here: the wired cell and array, the shielded tile of run L4 and the tile's
@@ -672,15 +672,12 @@ system). Two other benches shared the machine for the whole run and four more fo
 minutes, so its wall time is an upper figure. The CPU time meets the 200-minute aim, and the wall
 time misses the 30-minute aim, which stands on the pending list. The tile configuration took 9.4
 minutes of it (4.2 for its rows and 5.2 for its planted faults), and the macro's wired rows run
-about 8,450 time points. The time-outs are 2.8 to 3.3 times the slowest loaded run of F4 or F5,
-except for the disturb, reset and logic runs, which take under half a minute and have a time-out
-of one or two whole minutes.
+about 8,450 time points. Every time-out is 2.8 to 3.3 times its bench's slowest run in F4 and F6
+together.
 
-Runs F5 and F6, the same design on clean clones of commits 199521a and b82e0ae on 8 cores of an
-otherwise idle machine, took 38.6 and 37.5 minutes of wall time and 193.0 and 187.9 CPU minutes,
-and ended SIGNOFF OPEN on both configurations with every open item on the pending list. The wall
-time still misses the 30-minute aim: the macro's ten runs, of up to 7.35 minutes each, hold most of
-it.
+Runs F5 and F6 timed the same design on 8 cores of an otherwise idle machine (section 10) and ended
+SIGNOFF OPEN on both configurations, with every open item on the pending list. The wall time still
+misses the 30-minute aim, and the macro's ten runs hold most of it.
 
 Run F3 ended with SIGNOFF PASS on both configurations and met the aims of 30 minutes of wall time
 on 8 cores and 200 CPU minutes in all. It shared the machine with other benches run at the same

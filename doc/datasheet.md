@@ -346,9 +346,10 @@ The rows below are not met, and stand on the project's pending list with their r
 
 | Row | Best figure | Reason |
 |---|---|---|
-| Pull-down bits (design review) | 93.4 % of answers alike (run S5) | The pull-down branches act only once the nodes pass the nfet threshold, so they move few decisions. |
+| Pull-down bits (design review) | 93.0 % of answers alike (wired schematic cell, run F4) | The pull-down branches act only once the nodes pass the nfet threshold, so they move few decisions. |
 | Macro wordline fall step (listed) | not compared | The macro steps its wordline fall with a 2 ns cap, while the stats bench needed 40 ps points there (run S5). |
 | Energy of the wake's settle cycle by class (design review) | about 0.06 pJ per bit, estimate | The class correction of the energy row covers each evaluation's four cycles, not the settle cycle. |
+| Distance between one cell's responses to different challenges (stretch) | 29.12 % against 30 % at tt (wired schematic cell, run F4) | Signoff prints the stretch row as a note and fails nothing on it; the design has not been changed for it. |
 | Energy per response bit (specification) | 3.217 pJ against 2 pJ at tt (extracted tile and wired lumped rows, run MV9) | The drawn wiring of the six lumped rows, chiefly VVDD's wiring and the challenge lines, raised it (failure note 36); no design change has been tried yet. |
 | DIS to 80 % of VVDD across the nodes, extracted tile (project) | 12.02 ns against 10 ns at ss cold (extracted tile, run T7) | At 1.62 V and -40 C a cell 0.1 mV off balance regenerates too slowly, so the read's wordline rises before it has decided (failure note 33); no change has been tried yet. |
 | CI wall time (listed) | 37.5 min on 8 cores of an otherwise idle machine (run F6); no run on 2 cores has been made of this design | The macro's ten runs take up to 7.35 min each (run F6). The aim is 30 min on 8 cores. |
