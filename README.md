@@ -37,7 +37,7 @@ and draw the tile into `build/` first.
 | Command | What it does | What it needs | Time |
 |---|---|---|---|
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | powers up, wakes, evaluates and reads the critical row through the sequencer at one corner with two mismatch seeds, prints every figure of the macro bench and writes `build/sim/macro_waveforms.png` | ngspice 45 with d_cosim, Icarus Verilog, Magic, the SKY130 PDK under `$PDK_ROOT`, `signoff`, Python 3 with NumPy and matplotlib | about 6 minutes on two cores |
-| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 37.5 minutes on 8 cores of an otherwise idle machine, 187.9 CPU minutes (run F6) |
+| `make test` | runs the unit tests, `signoff run` on both configurations in `signoff/` and prints the pending list | in addition pytest, Verilator, Yosys, OpenROAD with the flow scripts under `$FLOW_HOME`, OpenSTA, Netgen and KLayout | 36.8 minutes on 8 cores of an otherwise idle machine, 188.0 CPU minutes (run F7) |
 
 `python3 -m pip install -r requirements.txt` installs NumPy, pytest and matplotlib. CI runs
 `.ci/run`, which installs make and patch from Debian where they are missing, checks that every
@@ -643,26 +643,26 @@ at most 0.20 ns. The other block benches have not been run again at the crossing
 
 Each bench runs one ngspice thread a run, and each bench's time-out (`minutes` in
 `signoff/mobilekey.toml`) is about three times its run with the machine loaded. The table gives
-each bench's devices and time points, and from runs F4 and F6 (the design described here) and F3
+each bench's devices and time points, and from runs F4 and F7 (the design described here) and F3
 (commit 5b31979, before the wired array and the tile's release bench), each the whole of `.ci/run`
 on a clean clone with an empty HOME on 8 cores, wrapped in `time`, the minutes of its slowest run
 and the CPU minutes of all its runs. A run's minutes are taken from the times of the files in its run
 folder (the netlist written before ngspice starts, the last output written after it ends), so they
 leave out the few seconds before and after.
 
-| Bench | Devices | Time points a run | Minutes a run, loaded (F4, slowest) | Minutes a run (F6, slowest) | Runs | CPU minutes (F4) | CPU minutes (F3) | Time-out |
+| Bench | Devices | Time points a run | Minutes a run, loaded (F4, slowest) | Minutes a run (F7, slowest) | Runs | CPU minutes (F4) | CPU minutes (F3) | Time-out |
 |---|---|---|---|---|---|---|---|---|
-| macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 7.35 | 10 | 89.5 | 61.5 | 30 min |
-| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 2.94 | 16 | 56.7 | 37.4 | 12 min |
-| disturb (100 seeds x 2 temperatures) | | | 0.38 | 0.27 | 200 | 51.7 | 30.2 | 1.2 min |
-| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 4.65 | 1 | 4.3 | 4.1 | 13 min |
-| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 6.33 | 1 | 5.7 | 6.2 | 19 min |
-| reset | | | 0.25 | 0.19 | 6 | 1.3 | 1.1 | 0.75 min |
-| leakage | | | 0.6 | 0.44 | 1 | 0.6 | 0.4 | 2 min |
-| logic, Verilator bench and Icarus reset test | | | 0.2 | 0.19 | 1 | 0.2 | 0.2 | 0.6 min |
-| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 3.94 | 3 | 12.3 | not in F3 | 13 min |
-| planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | 8.7 wall | | about 20 (9.0 wall) | about 4 | as their benches |
-| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | 37.5 wall, 187.9 CPU (185.5 user, 2.5 system) | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
+| macro (5 corners x 2 seeds) | about 2,300 | 8,402 to 8,529 (F4) | 9.4 | 7.08 | 10 | 89.5 | 61.5 | 30 min |
+| stats (16 seeds) | 687 | about 27,300 (3 conditions) | 3.8 | 3.12 | 16 | 56.7 | 37.4 | 12 min |
+| disturb (100 seeds x 2 temperatures) | | | 0.38 | 0.26 | 200 | 51.7 | 30.2 | 1.2 min |
+| model, perturbation and noise runs and the model | about 2,060 | about 8,000 | 4.3 | 4.67 | 1 | 4.3 | 4.1 | 13 min |
+| flow, OpenROAD, timing, gate-level check and energy | | | 5.7 | 6.07 | 1 | 5.7 | 6.2 | 19 min |
+| reset | | | 0.25 | 0.16 | 6 | 1.3 | 1.1 | 0.75 min |
+| leakage | | | 0.6 | 0.42 | 1 | 0.6 | 0.4 | 2 min |
+| logic, Verilator bench and Icarus reset test | | | 0.2 | 0.16 | 1 | 0.2 | 0.2 | 0.6 min |
+| tile (3 corners) | 405, 120 of them in the extracted tile | about 2,660 (T1) | 4.2 | 4.03 | 3 | 12.3 | not in F3 | 13 min |
+| planted faults of both configurations, unit tests, tile drawing, sequencer build | | | | 8.2 wall | | about 20 (9.0 wall) | about 4 | as their benches |
+| total, `time bash .ci/run` | | | 44.4 wall (F4), 25.8 (F3) | 36.8 wall, 188.0 CPU (185.7 user, 2.3 system) | | 192.3 (190.0 user, 2.4 system) | 145.4 (143.3 user, 2.1 system) | |
 
 Run F4, the whole of `.ci/run` on a clean clone of commit 09fb3b4 with an empty HOME, timed the
 design described here: the wired cell and array, the shielded tile of run L4 and the tile's
@@ -672,10 +672,10 @@ system). Two other benches shared the machine for the whole run and four more fo
 minutes, so its wall time is an upper figure. The CPU time meets the 200-minute aim, and the wall
 time misses the 30-minute aim, which stands on the pending list. The tile configuration took 9.4
 minutes of it (4.2 for its rows and 5.2 for its planted faults), and the macro's wired rows run
-about 8,450 time points. Every time-out is 2.8 to 3.3 times its bench's slowest run in F4 and F6
+about 8,450 time points. Every time-out is 2.8 to 3.3 times its bench's slowest run in F4 and F7
 together.
 
-Runs F5 and F6 timed the same design on 8 cores of an otherwise idle machine (section 10) and ended
+Runs F5 to F7 timed the same design on 8 cores of an otherwise idle machine (section 10) and ended
 SIGNOFF OPEN on both configurations, with every open item on the pending list. The wall time still
 misses the 30-minute aim, and the macro's ten runs hold most of it.
 
@@ -685,7 +685,7 @@ time, one corner at a time (load average 5 to 8), so it is not a run on an idle 
 the same design pinned to cores 0 and 1 with `taskset` while other work ran on the other six,
 took 82.2 minutes of wall time and 159.4 CPU minutes, within the 100 minutes that the CPU aim
 allows on 2 cores and the 120 minutes after which CI is cut. Both runs were made before the drawn
-wiring of the lumped rows and the tile's release bench were added, which runs F4 to F6 time.
+wiring of the lumped rows and the tile's release bench were added, which runs F4 to F7 time.
 
 Before this revision a macro run took 12.3 minutes and 14,242 time points at tt (run B0), a stats
 run 5.8 minutes and the model bench 9.1, and the whole of `.ci/run` took 45.0 minutes on 8 cores
@@ -819,6 +819,7 @@ says. Runs from B0 on were made on 2026-12-24.
 | MV9 | macro on the drawing and wiring of run L4 | tt, 2 |
 | F5 | the whole of `.ci/run` on a clean clone of commit 199521a (the design of F4) with an empty HOME, 8 cores of an otherwise idle machine, timed: 38.6 min wall, 193.0 CPU min (190.5 user, 2.5 system), SIGNOFF OPEN on both configurations | as the configurations set |
 | F6 | the whole of `.ci/run` on a clean clone of commit b82e0ae (the design of F4, with the time-outs of run F5) with an empty HOME, 8 cores of an otherwise idle machine, timed: 37.5 min wall, 187.9 CPU min (185.5 user, 2.5 system), SIGNOFF OPEN on both configurations | as the configurations set |
+| F7 | the whole of `.ci/run` on a clean clone of commit ab5d0ed (the design of F4, with the time-outs of the disturb, reset and logic benches at three times their run) with an empty HOME, 8 cores of an otherwise idle machine, timed: 36.8 min wall, 188.0 CPU min (185.7 user, 2.3 system), SIGNOFF OPEN on both configurations | as the configurations set |
 | F3 | the whole of `.ci/run` on a clean clone of commit 5b31979 with an empty HOME, 8 cores, timed: 25.8 min wall, 145.4 CPU min, SIGNOFF PASS on both configurations | as the configurations set |
 
 The energy of one evaluation of each challenge class and of one

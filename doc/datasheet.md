@@ -352,4 +352,4 @@ The rows below are not met, and stand on the project's pending list with their r
 | Distance between one cell's responses to different challenges (stretch) | 29.12 % against 30 % at tt (wired schematic cell, run F4) | Signoff prints the stretch row as a note and fails nothing on it; the design has not been changed for it. |
 | Energy per response bit (specification) | 3.217 pJ against 2 pJ at tt (extracted tile and wired lumped rows, run MV9) | The drawn wiring of the six lumped rows, chiefly VVDD's wiring and the challenge lines, raised it (failure note 36); no design change has been tried yet. |
 | DIS to 80 % of VVDD across the nodes, extracted tile (project) | 12.02 ns against 10 ns at ss cold (extracted tile, run T7) | At 1.62 V and -40 C a cell 0.1 mV off balance regenerates too slowly, so the read's wordline rises before it has decided (failure note 33); no change has been tried yet. |
-| CI wall time (listed) | 37.5 min on 8 cores of an otherwise idle machine (run F6); no run on 2 cores has been made of this design | The macro's ten runs take up to 7.35 min each (run F6). The aim is 30 min on 8 cores. |
+| CI wall time (listed) | 36.8 min on 8 cores of an otherwise idle machine (run F7); no run on 2 cores has been made of this design | The macro's ten runs take up to 7.08 min each (run F7). The aim is 30 min on 8 cores. |
